@@ -1,0 +1,54 @@
+# katslope build and test
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+export TMPDIR ?= /tmp
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/kat_*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists test unit signoff sweep-plot taps choice clean
+
+all: netlists sweep-plot
+
+netlists: $(NETLISTS) build/kat_decode.spice
+
+# xschem exits 1 with no netlist when HOME has no .xschem or many start at once
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+build/kat_decode.spice build/kat_decode.v: rtl/kat_decode.sv scripts/synth_decode.tcl
+	yosys -q -c scripts/synth_decode.tcl
+
+# UNIT TESTS AND SIGN-OFF
+test: netlists unit signoff
+
+unit:
+	tclsh tests/run.tcl
+
+signoff: netlists
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+# TYPICAL SWEEP WITH A PLOT
+sweep-plot: netlists
+	signoff sim signoff/katslope.toml sweep --corner tt --samples 0
+	tclsh scripts/plot_sweep.tcl build/signoff/katslope.sim.sweep/spec/sweep/tt doc/vout_vs_temperature.png
+
+# DESIGN STEPS, outside CI
+taps: netlists
+	tclsh scripts/design_taps.tcl
+
+choice: netlists
+	tclsh scripts/choice.tcl build/choice
+
+clean:
+	rm -rf build

@@ -1,0 +1,34 @@
+katslope brownout: VDDA falls from 3.0 to 1.0 V for 20 us and returns
+.include spice/katslope.spice
+
+* SUPPLIES
+* Up in 10 us, down to 1.0 V from 40 to 45 us, held to 65 us, back at 70 us.
+Vvdda vdda_source 0 pwl(0 0 10u 3.0 40u 3.0 45u 1.0 65u 1.0 70u 3.0)
+Rvdda vdda_source vdda 2
+Vvddd vddd_source 0 pwl(0 0 10u {vddd})
+Rvddd vddd_source vddd 1
+
+* CODE PINS
+Vcode code_source 0 pwl(0 0 10u {vddd})
+Vrstn rstn_source 0 pwl(0 0 10u {vddd})
+Rcode3 code_source code3 1k
+Rcode2 code_source code2 1k
+Rcode1 code_source code1 1k
+Rcode0 code_source code0 1k
+Rrstn rstn_source rstn 1k
+
+* DEVICE AND LOAD
+Xdut vdda vddd 0 code3 code2 code1 code0 rstn vout katslope
+Cload vout 0 10p
+Rload vout 0 50k
+
+.options method=gear reltol=1e-4
+.control
+save v(vout) v(xdut.xloops.va) v(xdut.xloops.xref.xcore.e2) @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+tran 20n 120u uic
+let q1_branch = @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids]
+let q2_branch = @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+let dvbe = v(xdut.xloops.va) - v(xdut.xloops.xref.xcore.e2)
+wrdata brownout.txt v(vout) dvbe q1_branch q2_branch
+.endc
+.end

@@ -1,0 +1,31 @@
+katslope core_mismatch: dVBE of the core at code 15, one mismatch sample a run
+.include spice/kat_ref.spice
+
+* SUPPLY
+Vvdda vdda_source 0 {vdd}
+Rvdda vdda_source vdda 2
+
+* SWITCH LINES
+* Code 15, driven at VDDA through 1 kOhm as the level shifters would.
+Vsw_on sw_on_source 0 {vdd}
+Rsw15 sw_on_source sw15 1k
+Rsw_off sw_off 0 1k
+Xref vdda 0 vg vg va vb vtap ibb
++ sw15 sw_off sw_off sw_off sw_off sw_off sw_off sw_off
++ sw_off sw_off sw_off sw_off sw_off sw_off sw_off sw_off kat_ref
+
+* BUFFER LOAD ON THE BIAS COPY AND THE TAP
+Xbuffer vdda 0 vtap vout vout ibb kat_buffer
+Cload vout 0 10p
+Rload vout 0 50k
+
+.control
+save v(va) v(vb) v(xref.xcore.e2) @n.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+op
+let q1_branch = @n.xref.xcore.xmc1.nsg13_hv_pmos[ids]
+let q2_branch = @n.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+let dvbe = v(va) - v(xref.xcore.e2)
+echo "dvbe q1_branch q2_branch" > core_mismatch.txt
+echo "$&dvbe $&q1_branch $&q2_branch" >> core_mismatch.txt
+.endc
+.end

@@ -1,0 +1,57 @@
+katslope op: every code at the corner temperature in one transient
+.include spice/katslope.spice
+
+* TIMING
+* Supplies ramp in 10 us, reset lifts at 12 us, code 0 holds to 40 us, then each
+* code holds for 15 us (over eight R3 x CF time constants).
+.param tstart=40u tstep=15u edge=2n
+
+* SUPPLIES
+Vvdda vdda_source 0 pwl(0 0 10u {vdd})
+Rvdda vdda_source vdda 2
+Vvddd vddd_source 0 pwl(0 0 10u {vddd})
+Rvddd vddd_source vddd 1
+
+* CODE PINS
+* A binary count on the four pins, from 0 to 15, each bit through 1 kOhm.
+Vcode0 code0_source 0 pulse(0 {vddd} {tstart} {edge} {edge} {tstep-edge} {2*tstep})
+Vcode1 code1_source 0 pulse(0 {vddd} {tstart+tstep} {edge} {edge} {2*tstep-edge} {4*tstep})
+Vcode2 code2_source 0 pulse(0 {vddd} {tstart+3*tstep} {edge} {edge} {4*tstep-edge} {8*tstep})
+Vcode3 code3_source 0 pulse(0 {vddd} {tstart+7*tstep} {edge} {edge} {8*tstep-edge} {16*tstep})
+Vrstn rstn_source 0 pwl(0 0 12u 0 {12u+edge} {vddd})
+Rcode3 code3_source code3 1k
+Rcode2 code2_source code2 1k
+Rcode1 code1_source code1 1k
+Rcode0 code0_source code0 1k
+Rrstn rstn_source rstn 1k
+
+* DEVICE AND LOAD
+Xdut vdda vddd 0 code3 code2 code1 code0 rstn vout katslope
+Cload vout 0 10p
+Rload vout 0 50k
+
+.options method=gear reltol=1e-4
+.control
+save v(vout) v(xdut.xloops.va) v(xdut.xloops.xref.xcore.e2) i(vvdda) i(vvddd) @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+tran 20n 265u 0 100n
+let q1_branch = @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids]
+let q2_branch = @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+let dvbe = v(xdut.xloops.va) - v(xdut.xloops.xref.xcore.e2)
+let supply = -i(vvdda) - i(vvddd)
+echo "code vout dvbe q1_branch q2_branch supply" > op_codes.txt
+
+* code k holds until 40 us + k x 15 us; average its last 2 us
+let code = 0
+while code < 16
+  let window_end = 40u + 15u * code
+  let window_start = window_end - 2u
+  meas tran vout_at avg v(vout) from=$&window_start to=$&window_end
+  meas tran dvbe_at avg dvbe from=$&window_start to=$&window_end
+  meas tran q1_at avg q1_branch from=$&window_start to=$&window_end
+  meas tran q2_at avg q2_branch from=$&window_start to=$&window_end
+  meas tran supply_at avg supply from=$&window_start to=$&window_end
+  echo "$&code $&vout_at $&dvbe_at $&q1_at $&q2_at $&supply_at" >> op_codes.txt
+  let code = code + 1
+end
+.endc
+.end

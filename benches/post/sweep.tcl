@@ -1,0 +1,24 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set temperatures {}
+set voutByCode {}
+for {set code 0} {$code < 16} {incr code} {
+    lassign [measure::readVectors [runFile sweep_code$code.txt] {real real real real real}] scale vout va dvbe q1 q2
+    if {$code == 0} {
+        set temperatures $scale
+    } elseif {$scale ne $temperatures} {
+        error "code $code was swept over other temperatures"
+    }
+    foreach tempC $scale d $dvbe a $q1 b $q2 {
+        checkCore $d $tempC $a $b
+    }
+    lappend voutByCode $vout
+}
+
+if {[lindex $temperatures 0] != -40 || [lindex $temperatures end] != 125} {
+    error "sweep runs from [lindex $temperatures 0] to [lindex $temperatures end] C"
+}
+set figures [measure::sweepFigures $temperatures $voutByCode]
+foreach name {slope_err_mv_per_c monotonic_steps step_ratio_min step_ratio_max line_dev_mv} {
+    measure::figure $name [dict get $figures $name]
+}

@@ -1,0 +1,80 @@
+katslope stability: loop gain of the core and the buffer by double injection, every code
+.include spice/katslope.spice
+
+* SUPPLIES
+Vvdda vdda_source 0 {vdd}
+Rvdda vdda_source vdda 2
+Vvddd vddd_source 0 {vddd}
+Rvddd vddd_source vddd 1
+
+* CODE PINS
+.param code=0
+Vcode3 code3_source 0 {vddd*floor(code/8)}
+Vcode2 code2_source 0 {vddd*(floor(code/4)-2*floor(code/8))}
+Vcode1 code1_source 0 {vddd*(floor(code/2)-2*floor(code/4))}
+Vcode0 code0_source 0 {vddd*(code-2*floor(code/2))}
+Vrstn rstn_source 0 {vddd}
+Rcode3 code3_source code3 1k
+Rcode2 code2_source code2 1k
+Rcode1 code1_source code1 1k
+Rcode0 code0_source code0 1k
+Rrstn rstn_source rstn 1k
+
+* DEVICE AND LOAD
+Xdut vdda vddd 0 code3 code2 code1 code0 rstn vout ampout vg fb katslope_loops
+Cload vout 0 10p
+Rload vout 0 50k
+
+* INJECTION
+* Each loop is cut between its returning side y and its input side x. The
+* 0 V sources sense the currents. A run drives either the series voltage
+* (voltage injection) or the shunt current (current injection).
+.param core_v=0 core_i=0 buffer_v=0 buffer_i=0
+Vcore_y ampout core_node dc 0
+Vcore_inject core_node core_x dc 0 ac {core_v}
+Vcore_x core_x vg dc 0
+Icore_inject 0 core_node dc 0 ac {core_i}
+Vbuffer_y vout buffer_node dc 0
+Vbuffer_inject buffer_node buffer_x dc 0 ac {buffer_v}
+Vbuffer_x buffer_x fb dc 0
+Ibuffer_inject 0 buffer_node dc 0 ac {buffer_i}
+
+.control
+save v(core_x) v(core_node) i(vcore_x) i(vcore_y) v(buffer_x) v(buffer_node) i(vbuffer_x) i(vbuffer_y) v(xdut.va) v(xdut.xref.xcore.e2) @n.xdut.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+set appendwrite
+echo "code dvbe q1_branch q2_branch" > stability_core.txt
+let code = 0
+while code < 16
+  alterparam code = $&code
+  alterparam core_v = 1
+  alterparam core_i = 0
+  alterparam buffer_v = 0
+  alterparam buffer_i = 0
+  reset
+  op
+  let q1_branch = @n.xdut.xref.xcore.xmc1.nsg13_hv_pmos[ids]
+  let q2_branch = @n.xdut.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+  let dvbe = v(xdut.va) - v(xdut.xref.xcore.e2)
+  echo "$&code $&dvbe $&q1_branch $&q2_branch" >> stability_core.txt
+  ac dec 20 10 100meg
+  wrdata stability_core_voltage.txt v(core_x) v(core_node)
+  alterparam core_v = 0
+  alterparam core_i = 1
+  reset
+  ac dec 20 10 100meg
+  wrdata stability_core_current.txt i(vcore_x) i(vcore_y)
+  alterparam core_i = 0
+  alterparam buffer_v = 1
+  reset
+  ac dec 20 10 100meg
+  wrdata stability_buffer_voltage.txt v(buffer_x) v(buffer_node)
+  alterparam buffer_v = 0
+  alterparam buffer_i = 1
+  reset
+  ac dec 20 10 100meg
+  wrdata stability_buffer_current.txt i(vbuffer_x) i(vbuffer_y)
+  destroy all
+  let code = code + 1
+end
+.endc
+.end

@@ -1,0 +1,43 @@
+katslope startup: supplies ramp from 0 in 10 us, codes 0 and 15
+.include spice/katslope.spice
+
+* SUPPLIES
+Vvdda vdda_source 0 pwl(0 0 10u {vdd})
+Rvdda vdda_source vdda 2
+Vvddd vddd_source 0 pwl(0 0 10u {vddd})
+Rvddd vddd_source vddd 1
+
+* CODE PINS
+* The register bank sits on VDDD, so the pins ramp with it.
+.param code=0
+Vcode3 code3_source 0 pwl(0 0 10u {vddd*floor(code/8)})
+Vcode2 code2_source 0 pwl(0 0 10u {vddd*(floor(code/4)-2*floor(code/8))})
+Vcode1 code1_source 0 pwl(0 0 10u {vddd*(floor(code/2)-2*floor(code/4))})
+Vcode0 code0_source 0 pwl(0 0 10u {vddd*(code-2*floor(code/2))})
+Vrstn rstn_source 0 pwl(0 0 10u {vddd})
+Rcode3 code3_source code3 1k
+Rcode2 code2_source code2 1k
+Rcode1 code1_source code1 1k
+Rcode0 code0_source code0 1k
+Rrstn rstn_source rstn 1k
+
+* DEVICE AND LOAD
+Xdut vdda vddd 0 code3 code2 code1 code0 rstn vout katslope
+Cload vout 0 10p
+Rload vout 0 50k
+
+.options method=gear reltol=1e-4
+.control
+save v(vout) v(xdut.xloops.va) v(xdut.xloops.xref.xcore.e2) @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+foreach code 0 15
+  alterparam code = $code
+  reset
+  tran 20n 60u uic
+  let q1_branch = @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids]
+  let q2_branch = @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+  let dvbe = v(xdut.xloops.va) - v(xdut.xloops.xref.xcore.e2)
+  wrdata startup_code{$code}.txt v(vout) dvbe q1_branch q2_branch
+  destroy all
+end
+.endc
+.end
