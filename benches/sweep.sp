@@ -26,13 +26,18 @@ Xdut vdda vddd 0 code3 code2 code1 code0 rstn vout katslope
 Cload vout 0 10p
 Rload vout 0 50k
 
+* KLU solves the 12,000-node circuit about twice as fast as the default solver.
+.option klu
+
 .control
 save v(vout) v(xdut.xloops.va) v(xdut.xloops.vb) v(xdut.xloops.xref.xcore.e2) @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
 let code = 0
 while code < 16
   alterparam code = $&code
   reset
-  dc temp -40 125 5
+  * From the hot end: the operating point is found there from scratch, and the
+  * sweep follows the running core down to -40 C.
+  dc temp 125 -40 -5
   let q1_branch = @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids]
   let q2_branch = @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
   let dvbe = v(xdut.xloops.va) - v(xdut.xloops.xref.xcore.e2)

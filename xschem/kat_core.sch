@@ -10,6 +10,7 @@ T {CASCODES} -60 120 0 0 0.4 0.4 {}
 T {20/1: 0.2 V overdrive, lifts mirror output resistance for the slope budget} 40 140 0 0 0.2 0.2 {}
 T {BIPOLARS AND R2} -60 500 0 0 0.4 0.4 {}
 T {nine and 72 separate instances, because the kit draws one area mismatch per instance} 40 520 0 0 0.2 0.2 {}
+T {selft=0: self-heating is under 10 mK at 1 uA a unit, and its thermal node stops the DC solve} 40 550 0 0 0.2 0.2 {}
 T {R2 is twenty ladder units in series: every ratio is one of identical units, and beta moves in steps of 0.05} 140 700 0 0 0.2 0.2 {}
 T {CASCODE BIAS} 1100 -120 0 0 0.4 0.4 {}
 T {quarter copy with no cascode: a cascode here would let the bias loop rest at zero} 1000 -90 0 0 0.2 0.2 {}
@@ -85,7 +86,8 @@ C {lab_pin.sym} 1420 -30 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 1380 0 0 0 {name=l58 lab=VCP}
 C {lab_pin.sym} 1420 30 0 1 {name=l59 lab=VCP}
 C {lab_pin.sym} 1420 0 0 1 {name=l60 lab=VDD}
-C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=Q1[8:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=Q1[8:0] model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 20 570 0 1 {name=l61 lab=VA}
 C {lab_pin.sym} -20 600 0 0 {name=l62 lab=VA}
 C {lab_pin.sym} 20 630 0 1 {name=l63 lab=VSS}
@@ -93,7 +95,8 @@ C {lab_pin.sym} 20 600 0 1 {name=l64 lab=VSS}
 C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=R2[19:0] w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 570 0 0 {name=l65 lab=VB,N2[0:18]}
 C {lab_pin.sym} 200 630 0 0 {name=l66 lab=N2[0:18],E2}
-C {sg13g2_pr/npn13G2.sym} 400 600 0 0 {name=Q2[71:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 400 600 0 0 {name=Q2[71:0] model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 420 570 0 1 {name=l67 lab=E2}
 C {lab_pin.sym} 380 600 0 0 {name=l68 lab=E2}
 C {lab_pin.sym} 420 630 0 1 {name=l69 lab=VSS}

@@ -9,10 +9,12 @@ T {one unit on VA copies a ninth of Q1, so only a running core turns it on} -60 
 T {hv cascode holds the collector near 0.7 V, under the 1.2 V VCE limit} -60 380 0 0 0.2 0.2 {}
 T {THRESHOLD AND KICK} 400 -120 0 0 0.4 0.4 {}
 T {1:1 copy of the sense current against a 60 nA sink: KOFF rises once Q1 runs} 400 -90 0 0 0.2 0.2 {}
+T {selft=0 on QS as in the core: its self-heating stops the DC solve} -60 420 0 0 0.2 0.2 {}
 T {PMOS kick from VG to VSS: off hard once KOFF sits at VDD, above its source} 700 380 0 0 0.2 0.2 {}
 T {BIAS} 1000 -120 0 0 0.4 0.4 {}
 T {16 rhigh units, about 2.4 MOhm: 0.8 uA at 3.3 V, independent of the core} 1000 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=QS model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=QS model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 20 270 0 1 {name=l1 lab=XC}
 C {lab_pin.sym} -20 300 0 0 {name=l2 lab=VA}
 C {lab_pin.sym} 20 330 0 1 {name=l3 lab=VSS}

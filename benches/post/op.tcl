@@ -10,6 +10,7 @@ set code 0
 foreach record $records {
     dict with record {
         if {$code != [llength $vouts]} { error "codes out of order at $code" }
+        set code [expr {int(round($code))}]
         checkCore $dvbe $tempC $q1_branch $q2_branch
         measure::figure vout_code$code $vout
         lappend vouts $vout

@@ -15,10 +15,16 @@ for {set code 0} {$code < 16} {incr code} {
     lappend voutByCode $vout
 }
 
-if {[lindex $temperatures 0] != -40 || [lindex $temperatures end] != 125} {
-    error "sweep runs from [lindex $temperatures 0] to [lindex $temperatures end] C"
+set coldest [tcl::mathfunc::min {*}$temperatures]
+set hottest [tcl::mathfunc::max {*}$temperatures]
+if {$coldest != -40 || $hottest != 125} {
+    error "sweep covers $coldest to $hottest C, not -40 to 125 C"
 }
 set figures [measure::sweepFigures $temperatures $voutByCode]
+for {set code 0} {$code < 16} {incr code} {
+    measure::figure slope_code$code [lindex [dict get $figures slopes] $code]
+    measure::figure line_dev_code$code [lindex [dict get $figures deviations] $code]
+}
 foreach name {slope_err_mv_per_c monotonic_steps step_ratio_min step_ratio_max line_dev_mv} {
     measure::figure $name [dict get $figures $name]
 }
