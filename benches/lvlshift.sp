@@ -1,13 +1,6 @@
-* kat_lvlshift and kat_lvlshift_on: delay, static VDDA current, and wake with VDDD absent
-* Signoff form: signoff supplies models, temperature, {vdd} (VDDA) and {vddd}; the cells are instantiated by name.
-* X1 (kat_lvlshift) and X2 (kat_lvlshift_on): IN driven at VDDD levels through 1 kOhm with 1 ns edges.
-* X3 and X4, the same cells with IN tied high, give the static current in the other state.
-* Each OUT carries 20 fF. Prints:
-*   tpd_ns        worst rise or fall delay of X1 and X2, IN at VDDD/2 to OUT at VDDA/2
-*   idd_static_na largest VDDA current of the four, IN static (X1, X2 low; X3, X4 high), from .op
-*   wake_ok       1 if, with VDDD held at 0 and IN at 0 while VDDA ramps 0 to {vdd} in 10 us,
-*                 every kat_lvlshift OUT stays below 10 % and every kat_lvlshift_on OUT above 90 %
-*                 of VDDA from the end of the ramp to 30 us
+katslope level shifters: delay, static VDDA current, wake with VDDD absent
+* X3 and X4 hold IN high for the static current in the other state.
+* Each OUT carries the gates of its three ladder switches (10/0.45, 10/0.45, 2/0.45) and wire, about 50 fF.
 
 .param wake=0
 VDDD vddd 0 {vddd*(1-wake)}
@@ -22,13 +15,13 @@ X1 vddd vdda1 0 in out1 kat_lvlshift
 X2 vddd vdda2 0 in out2 kat_lvlshift_on
 X3 vddd vdda3 0 inh out3 kat_lvlshift
 X4 vddd vdda4 0 inh out4 kat_lvlshift_on
-CL1 out1 0 20f
-CL2 out2 0 20f
-CL3 out3 0 20f
-CL4 out4 0 20f
+CL1 out1 0 50f
+CL2 out2 0 50f
+CL3 out3 0 50f
+CL4 out4 0 50f
 
 .control
-* 1. Static VDDA current, supplies up.
+* STATIC CURRENT
 op
 let i1 = abs(i(VA1)) * 1e9
 let i2 = abs(i(VA2)) * 1e9
@@ -48,7 +41,7 @@ echo detail: op OUT V with IN low $&o1 $&o2 with IN high $&o3 $&o4
 echo detail: op VDDA current nA with IN low $&i1 $&i2 with IN high $&i3 $&i4
 echo idd_static_na = $&idd
 
-* 2. Delays: IN rises at 10 ns and falls at 40 ns.
+* DELAY
 tran 2p 80n
 meas tran vd find v(vddd) at=5n
 meas tran va find v(vdda1) at=5n
@@ -67,7 +60,7 @@ let tpd = vecmax(dl) * 1e9
 echo detail: delays s kat_lvlshift rise $&r1 fall $&f1 kat_lvlshift_on rise $&r2 fall $&f2
 echo tpd_ns = $&tpd
 
-* 3. Wake: VDDD held at 0, IN at 0, VDDA ramps 0 to vdd in 10 us.
+* WAKE WITH VDDD AT 0
 alterparam wake=1
 reset
 tran 10n 30u

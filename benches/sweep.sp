@@ -26,8 +26,13 @@ Xdut vdda vddd 0 code3 code2 code1 code0 rstn vout katslope
 Cload vout 0 10p
 Rload vout 0 50k
 
+* SOLVER
 * KLU solves the 12,000-node circuit about twice as fast as the default solver.
-.option klu
+* rshunt ties every node to ground through 1 TOhm (under 1 pA at VA), which
+* defines the idle ends of the R1 strings below the active tap; without it
+* some 5 C steps fell back to gmin and source stepping for minutes. reltol
+* 1e-5 keeps steps of 0.2 mV out of the line fit.
+.option klu rshunt=1e12 reltol=1e-5
 
 .control
 save v(vout) v(xdut.xloops.va) v(xdut.xloops.vb) v(xdut.xloops.xref.xcore.e2) @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]

@@ -1,0 +1,43 @@
+# Design failures
+
+Each failure met while designing katslope, with its cause and fix. Figures are from the schematic unless a note says otherwise.
+
+## Comma-joined bus ports in xschem
+
+The first ladder schematic used one bus pin for SW[15:0]. xschem wrote the subcircuit port as a single comma-joined name, so the SPICE level above could not connect the 16 lines.
+Fix: one pin per bit in every leaf cell, typed out by scripts/ladder.tcl.
+
+## Cascode bias that rests at zero
+
+The first core biased the mirror cascodes from a self-biased cascoded copy. That copy has its own zero-current state, which the start-up circuit does not see, because it senses only the bipolar current.
+Fix: the cascode bias (M11 into MNB1, MPB) is an uncascoded quarter copy of the mirror, so it runs whenever the mirror runs.
+
+## Error amplifier polarity
+
+With an ideal amplifier in a scratch probe the first polarity (VA on the non-inverting input) drove VG to the rail. The VB node has about 2.8 times the impedance of VA at code 0, so the net loop is negative only when VB drives the input that raises VG.
+Fix: VB on INP, VA on INN, in spice/kat_ref.spice.
+
+## File names written by wrdata
+
+`wrdata sweep_code$code.txt` wrote one file with the literal name, overwritten for every code, so the sweep read one code 16 times.
+Fix: `{$&code}` in the file name, which the control language substitutes.
+
+## No DC operating point for the whole circuit
+
+The first whole-circuit sweep never finished its first point. Newton, dynamic and true gmin stepping failed, and the log showed "The temperature limiting function received NaN" from the npn13G2 thermal node. With self-heating on, even the transient operating point stopped on "Timestep too small" in Q1 at 125 C and at -40 C.
+Fix: the npn13G2 instances carry selft=0. Each unit dissipates under 1 uW, so its self-heating is below 10 mK. The sweep deck selects KLU and sweeps each code from 125 C down to -40 C, so that the operating point is found once, at the hot end (by source stepping), and the colder points follow by continuation. One code then takes about 20 s on one core.
+
+## .nodeset with KLU
+
+Nodesets on the core and amplifier nodes were tried to let Newton converge directly. With KLU, ngspice cannot add the matrix elements that a nodeset needs and stops with "out of memory". Without KLU, Newton still failed with the nodesets.
+Fix: no nodesets. See the item above.
+
+## Figure names from a floating-point code
+
+The op post script read the code column as 0.0, 1.0 and so on and printed vout_code0.0, which does not match a row's figure name.
+Fix: the code is rounded to an integer before it names a figure.
+
+## Temperature steps that fell back to stepping
+
+With selft=0 and KLU, some codes still took minutes: single 5 C steps failed Newton and went through gmin stepping, source stepping and a transient operating point, and once ended on NaN branch currents (code 6). Raising itl1 and itl2 to 500 only made each failed step slower. The idle ends of the R1a and R1b strings below the active tap carry no current and are held only through off switches, which leaves the matrix nearly singular ("singular matrix" on nodes of those strings). Separately, the default reltol of 1e-3 let the solution step by 0.2 mV between neighbouring temperatures.
+Fix: the sweep deck sets rshunt=1e12 (under 1 pA at any node) and reltol=1e-5. Code 13 then takes 1,068 Newton iterations and 16 s for the whole sweep, against 3 min before, and its second differences are smooth to 1 uV.
