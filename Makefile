@@ -11,7 +11,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/kat_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test unit signoff sweep-plot taps choice clean
+.PHONY: all netlists test unit signoff sweep-plot taps resistors choice clean
 
 all: netlists sweep-plot
 
@@ -46,6 +46,9 @@ sweep-plot: netlists
 # DESIGN STEPS, outside CI
 taps: netlists
 	tclsh scripts/design_taps.tcl
+
+resistors:
+	signoff sim signoff/katslope.toml resistors --corner tt --samples 0
 
 choice: netlists
 	tclsh scripts/choice.tcl build/choice

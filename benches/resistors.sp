@@ -1,67 +1,86 @@
 katslope resistors: temperature coefficient and noise of one unit of each type
-* Each unit carries 10 uA from an ideal current source, which adds no noise, so
-* the noise at its top node is the resistor's own.
+.lib cornerRES.lib res_typ
 
 * UNITS
-* rsil 0.5/80.2, rppd 1/4 and rhigh 2/1.435: about 1.1 kOhm each at 27 C, the ladder unit
-Irsil 0 top_rsil dc 10u ac 1
-Xrsil top_rsil 0 0 rsil w=0.5e-6 l=80.2e-6 m=1 b=0
-Irppd 0 top_rppd dc 10u ac 1
-Xrppd top_rppd 0 0 rppd w=1e-6 l=4e-6 m=1 b=0
-Irhigh 0 top_rhigh dc 10u ac 1
-Xrhigh top_rhigh 0 0 rhigh w=2e-6 l=1.435e-6 m=1 b=0
+* rsil 0.5/42.035, rppd 1/2 and rhigh 3/1.14 are each 584 Ohm at 27 C, the
+* ladder unit. Each carries 5 uA, the core branch current, from a current
+* source, which adds no noise, so the noise at its top node is its own.
+Irsil 0 top_rsil dc 5u ac 1
+Xrsil top_rsil 0 0 rsil w=0.5e-6 l=42.035e-6 m=1 b=0
+Irppd 0 top_rppd dc 5u ac 1
+Xrppd top_rppd 0 0 rppd w=1e-6 l=2e-6 m=1 b=0
+Irhigh 0 top_rhigh dc 5u ac 1
+Xrhigh top_rhigh 0 0 rhigh w=3e-6 l=1.14e-6 m=1 b=0
 
 * THERMOMETER
-* This ideal resistor is read only for the simulation temperature, which
-* 4kTR needs and the control language does not otherwise give.
+* The control language gives no simulation temperature, which 4kTR needs, so
+* it is read from this resistor's instance.
 Rthermometer thermometer 0 1k
 
 * KLU breaks .noise, so this deck keeps the default solver.
 .control
 
-* TEMPERATURE COEFFICIENT
-* First-order coefficient of a least-squares line through R(T), relative to
-* the line's value at 27 C.
+* TEMPERATURE COEFFICIENTS
+* Least-squares parabola through R(T), then its first and second order
+* coefficients about 27 C. The grid is symmetric about its mean, so the
+* centred linear and quadratic terms are orthogonal.
 dc temp -40 125 5
 let temperature = "temp-sweep"
-let temperature_mean = mean(temperature)
+let centred = temperature - mean(temperature)
+let square = centred*centred - mean(centred*centred)
+let at27 = 27 - mean(temperature)
 foreach type rsil rppd rhigh
-  let resistance = v(top_$type)/10u
-  let resistance_mean = mean(resistance)
-  let slope = mean((temperature - temperature_mean)*(resistance - resistance_mean))/mean((temperature - temperature_mean)*(temperature - temperature_mean))
-  let tc = 1e6*slope/(resistance_mean + slope*(27 - temperature_mean))
-  echo "tc_ppm_$type = $&tc"
+  let resistance = v(top_$type)/5u
+  let linear = mean(centred*resistance)/mean(centred*centred)
+  let quadratic = mean(square*resistance)/mean(square*square)
+  let r27 = mean(resistance) + linear*at27 + quadratic*(at27*at27 - mean(centred*centred))
+  let tc1 = 1e6*(linear + 2*quadratic*at27)/r27
+  let tc2 = 1e6*quadratic/r27
+  echo "tc1_ppm_$type = $&tc1"
+  echo "tc2_ppm_$type = $&tc2"
 end
 
 * NOISE AGAINST 4kTR
-* The sweep runs from 1 Hz to 100 kHz in whole decades, so its first and last
-* points are the two frequencies read.
+* The thermal level is read at 10 MHz, where the flicker share is below
+* 0.1 % for every type and the unit's own capacitance is still negligible.
+* The flicker corner is where the spectrum falls to twice 4kTR, found by
+* log-log interpolation between the two points around it.
 foreach type rsil rppd rhigh
   op
-  let resistance = v(top_$type)/10u
+  let resistance = v(top_$type)/5u
   let kelvin = @rthermometer[temp] + 273.15
   let thermal = 4*boltz*kelvin*resistance
   set resistance = "$&resistance"
   set thermal = "$&thermal"
-  noise v(top_$type) i$type dec 10 1 100k
+  noise v(top_$type) i$type dec 10 1 10meg
   setplot previous
-  let last = length(onoise_spectrum) - 1
-  let psd_low = onoise_spectrum[0]*onoise_spectrum[0]
-  let psd_high = onoise_spectrum[last]*onoise_spectrum[last]
   let resistance = $resistance
   let thermal = $thermal
+  let last = length(onoise_spectrum) - 1
+  let psd = onoise_spectrum*onoise_spectrum
+  let excess = psd/thermal - 1
+  let thermal_ratio = psd[last]/thermal
+  let density_1hz = 1e9*onoise_spectrum[0]
+  let density_thermal = 1e9*sqrt(thermal)
   echo "r_ohm_$type = $&resistance"
-  if psd_high > 0
-    let density_low = 1e9*onoise_spectrum[0]
-    let density_high = 1e9*onoise_spectrum[last]
-    let thermal_ratio = psd_high/thermal
-    let flicker_ratio = psd_low/psd_high
-    echo "vn_1hz_nv_$type = $&density_low"
-    echo "vn_100khz_nv_$type = $&density_high"
-    echo "thermal_ratio_$type = $&thermal_ratio"
-    echo "flicker_ratio_$type = $&flicker_ratio"
+  echo "vn_1hz_nv_$type = $&density_1hz"
+  echo "vn_4ktr_nv_$type = $&density_thermal"
+  echo "thermal_ratio_10mhz_$type = $&thermal_ratio"
+  let above = mean(excess gt 1)*length(excess) - 1
+  if above < 0
+    echo "Error: $type has no flicker corner above 1 Hz"
   else
-    echo "Error: $type makes no noise at 100 kHz, so its noise model is not loaded"
+    if above >= last
+      echo "Error: $type has its flicker corner above 10 MHz"
+    else
+      let next = above + 1
+      let low = excess[$&above]
+      let high = excess[$&next]
+      let f_low = real(frequency[$&above])
+      let f_high = real(frequency[$&next])
+      let corner = f_low*exp(ln(low)/(ln(low) - ln(high))*ln(f_high/f_low))
+      echo "flicker_corner_hz_$type = $&corner"
+    end
   end
 end
 .endc

@@ -35,11 +35,12 @@ Rload vout 0 50k
 .option klu rshunt=1e12 reltol=1e-5
 
 .control
-save v(vout) v(xdut.xloops.va) v(xdut.xloops.vb) v(xdut.xloops.xref.xcore.e2) @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
 let code = 0
 while code < 16
   alterparam code = $&code
   reset
+  * a reset drops the save list, so it follows every reset
+  save v(vout) v(xdut.xloops.va) v(xdut.xloops.vb) v(xdut.xloops.xref.xcore.e2) @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
   * From the hot end: the operating point is found there from scratch, and the
   * sweep follows the running core down to -40 C.
   dc temp 125 -40 -5

@@ -1,11 +1,5 @@
 #!/usr/bin/env tclsh
 # Usage: tclsh scripts/choice.tcl ?-build BUILD_DIR? ?RUN_DIR?
-#
-# Runs the whole circuit at typical with the unit resistor (R2 and every ladder
-# unit) of each type in turn, first on the committed taps and then on taps
-# fitted to that type's own core, and prints the comparison table. RUN_DIR
-# defaults to build/choice and BUILD_DIR, where make leaves the netlists, to
-# build. Exits 1 if any type could not be run to the end.
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
@@ -20,14 +14,20 @@ namespace eval choice {
     variable grid 5e-9                 ;# m, drawing grid of a solved length
     variable trialLengths {1e-6 100e-6}
     variable resistanceTolerance 0.005 ;# largest relative distance from the committed unit at 27 C
-    variable unitCurrent 10e-6         ;# A, sizing runs
+    variable unitCurrent 5e-6          ;# A, sizing runs, about the core branch current
     variable lowTemperature -40
     variable highTemperature 125
-    variable temperatureStep 5
+    variable temperatureStep 5         ;# C, swept from the hot end down
     variable lineCodes {7 8}
     variable coreCode 7                ;# its sweep gives VBE and dVBE to the tap fit
     variable noiseCode 15
     variable parallel 2
+    # Solver options of the first and the second attempt of a sweep. The
+    # first is the locked sweep testbench's own.
+    variable sweepOptions {klu {klu itl2=500}}
+    # At the default reltol the solver leaves up to 0.4 mV of second difference
+    # in a good sweep, and the false solutions seen jumped by 8 mV or more.
+    variable kinkLimit 1e-3            ;# V, largest second difference of VOUT between 5 C steps
     variable cells {kat_core kat_ladder kat_amp kat_buffer kat_startup kat_lvlshift kat_lvlshift_on}
     variable unitPattern {^(XR(?:2|1A|1B|3)\[[0-9]+\](?:\s+\S+){3}\s+)(rsil|rppd|rhigh)\s+w=(\S+)\s+l=(\S+)(.*)$}
     variable errorPattern {^\s*(Error|ERROR|Fatal|FATAL)\M(?!\s*=)|^\s*error:|simulation\(s\) aborted|Timestep too small|no such command|Unable to open|[Uu]nknown subckt}
@@ -193,6 +193,7 @@ proc choice::header {} {
         ".lib cornerRES.lib res_typ"
         ".lib cornerCAP.lib cap_typ"
         ".lib cornerHBT.lib hbt_typ"
+        ".lib cornerDIO.lib dio_tt"
         ".temp 27"
         ".param vdd=3.3"
         ".param vddd=1.2"
@@ -328,9 +329,9 @@ proc choice::tool {args} {
 
 # Supplies through 2 Ohm and 1 Ohm, code pins through 1 kOhm, and the 10 pF
 # and 50 kOhm load, as in the project's sweep testbench.
-proc choice::testbench {code} {
+proc choice::testbench {code {supplyAc {}}} {
     return [join [list \
-        "Vvdda vdda_source 0 {vdd}" \
+        "Vvdda vdda_source 0 {vdd}[expr {$supplyAc eq {} ? {} : " ac $supplyAc"}]" \
         "Rvdda vdda_source vdda 2" \
         "Vvddd vddd_source 0 {vddd}" \
         "Rvddd vddd_source vddd 1" \
@@ -361,33 +362,32 @@ proc choice::saveLine {} {
     return "save v(vout) v(xdut.xloops.va) v(xdut.xloops.xref.xcore.e2) @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos\[ids\] @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos\[ids\]"
 }
 
-proc choice::sweepDeck {title netlist} {
-    variable lineCodes
+# The operating point is found from scratch at 125 C and the sweep follows
+# the running core down to -40 C. KLU halves the time of the 12,000-node
+# circuit. Each code runs in its own process, so that a log tells which code
+# fell back to a transient operating point.
+proc choice::sweepDeck {title netlist code options} {
     variable lowTemperature
     variable highTemperature
     variable temperatureStep
     set lines [list $title [header] ".include \"[standardCells]\"" ".include \"$netlist\"" \
-        [testbench [lindex $lineCodes 0]] .control [saveLine] \
-        "foreach code $lineCodes" \
-        "  alterparam code = \$code" \
-        "  reset" \
-        "  dc temp $lowTemperature $highTemperature $temperatureStep" \
+        [testbench $code] ".option $options" .control [saveLine] \
+        "dc temp $highTemperature $lowTemperature -$temperatureStep" \
         [coreVectors] \
-        "  wrdata sweep_code\$code.txt v(vout) v(xdut.xloops.va) v(xdut.xloops.xref.xcore.e2) q1_branch q2_branch" \
-        "  destroy all" \
-        end .endc .end]
+        "wrdata sweep_code$code.txt v(vout) v(xdut.xloops.va) v(xdut.xloops.xref.xcore.e2) q1_branch q2_branch" \
+        .endc .end]
     join $lines \n
 }
 
-# KLU breaks .noise, so this deck keeps the default solver.
+# KLU breaks .noise, so this deck keeps the default solver. The noise plots
+# hold only what the save list names, so it saves all.
 proc choice::noiseDeck {title netlist} {
     variable noiseCode
     set lines [list $title [header] ".include \"[standardCells]\"" ".include \"$netlist\"" \
-        [testbench $noiseCode] .control [saveLine] op [coreVectors] \
+        [testbench $noiseCode 1] .control [string map {{save } {save all }} [saveLine]] op [coreVectors] \
         "let dvbe = v(xdut.xloops.va) - v(xdut.xloops.xref.xcore.e2)" \
         "echo \"\$&dvbe \$&q1_branch \$&q2_branch\" > noise_core.txt" \
-        "noise v(vout) vvdda dec 20 1 1meg 1" \
-        "setplot noise2" \
+        "noise v(vout) vvdda dec 20 1 1meg" \
         "let vn_uvrms = onoise_total*1e6" \
         "echo \"vn_uvrms = \$&vn_uvrms\"" \
         .endc .end]
@@ -440,37 +440,50 @@ proc choice::checkCore {dvbe temperature q1 q2 where} {
     }
 }
 
-# Returns per code the fit of VOUT, and VBE and dVBE of the core code.
-proc choice::readSweeps {folder} {
-    variable lineCodes
-    variable coreCode
+# Returns the fit of VOUT and the core's VBE and dVBE against temperature.
+# A sweep whose first point came from the transient fallback is refused, and
+# so is one with a kink in VOUT. Both were seen with rhigh units, where the
+# continuation jumped between false solutions from point to point (dVBE
+# 57 and 81 mV against 72 mV at 115 and 120 C).
+proc choice::readSweep {folder code output} {
+    variable kinkLimit
     set expected [temperatures]
-    set result [dict create]
-    foreach code $lineCodes {
-        set file [file join $folder sweep_code$code.txt]
-        lassign [::measure::readVectors $file {real real real real real}] scale vout va e2 q1 q2
-        if {[llength $scale] != [llength $expected]} {
-            error "$file: [llength $scale] temperatures, expected [llength $expected]"
-        }
-        foreach t $scale e $expected {
-            if {abs($t - $e) > 1e-6} {
-                error "$file: temperature $t where $e was expected"
-            }
-        }
-        set dvbe {}
-        foreach t $scale a $va b $e2 i1 $q1 i2 $q2 {
-            set difference [expr {$a - $b}]
-            checkCore $difference $t $i1 $i2 "$file code $code"
-            lappend dvbe $difference
-        }
-        set fit [::measure::lineFit $scale $vout]
-        dict set result $code slope [expr {1000.0 * [dict get $fit slope]}]
-        dict set result $code deviation [expr {1000.0 * [dict get $fit deviation]}]
-        if {$code == $coreCode} {
-            dict set result core [list $scale $va $dvbe]
+    set file [file join $folder sweep_code$code.txt]
+    if {[string match "*Transient op started*" $output]} {
+        error "code $code: no DC operating point at the first temperature, only the transient fallback"
+    }
+    set vectors [::measure::readVectors $file {real real real real real}]
+    if {[lindex $vectors 0 0] > [lindex $vectors 0 end]} {
+        set vectors [lmap vector $vectors {lreverse $vector}]
+    }
+    lassign $vectors scale vout va e2 q1 q2
+    if {[llength $scale] != [llength $expected]} {
+        error "$file: [llength $scale] temperatures, expected [llength $expected]"
+    }
+    foreach t $scale e $expected {
+        if {abs($t - $e) > 1e-6} {
+            error "$file: temperature $t where $e was expected"
         }
     }
-    return $result
+    if {[llength [lsort -unique -real $q1]] == 1} {
+        error "$file: the Q1 branch current does not move with temperature, so it was not saved point by point"
+    }
+    set dvbe {}
+    foreach t $scale a $va b $e2 i1 $q1 i2 $q2 {
+        set difference [expr {$a - $b}]
+        checkCore $difference $t $i1 $i2 "$file code $code"
+        lappend dvbe $difference
+    }
+    set kink [::measure::largestKink $scale $vout]
+    if {$kink > $kinkLimit} {
+        error [format "code %d: VOUT jumps by %.2f mV between neighbouring steps, more than %.2f mV" \
+            $code [expr {1000.0 * $kink}] [expr {1000.0 * $kinkLimit}]]
+    }
+    set fit [::measure::lineFit $scale $vout]
+    dict create \
+        slope [expr {1000.0 * [dict get $fit slope]}] \
+        deviation [expr {1000.0 * [dict get $fit deviation]}] \
+        core [list $scale $va $dvbe]
 }
 
 proc choice::readNoise {folder output} {
@@ -498,13 +511,15 @@ proc choice::writeCore {path core} {
 
 # STEPS OF ONE TYPE
 
-# A type runs its committed-tap sweep, then its own-tap sweep and noise, one
-# ngspice process at a time.
+# A type runs its committed-tap sweeps, then its own-tap sweeps and noise, one
+# ngspice process at a time. A failed code is kept as a failure of that step
+# and the type goes on, so that one run reports all it can.
 proc choice::prepare {type} {
     variable state
     variable paths
     variable run
     variable sizes
+    variable lineCodes
     set unit [dict get $sizes $type unit]
     set folder [file join $run $type committed]
     file mkdir $folder
@@ -514,27 +529,47 @@ proc choice::prepare {type} {
     set ladder [retype [cellText [dict get $paths kat_ladder]] $unit]
     set netlist [file join $folder netlist.spice]
     writeFile $netlist [netlistText $paths $core $ladder "katslope, $type units, committed taps"]
-    writeFile [file join $folder sweep.sp] [sweepDeck "katslope resistor choice: $type, committed taps" $netlist]
+    set queue {}
+    foreach code $lineCodes {
+        lappend queue [sweepAttempt $folder committed $code 1]
+    }
     dict set state $type core $core
     dict set state $type committedUnits [expr {[countUnits $core] + [countUnits $ladder]}]
-    dict set state $type queue [list [list $folder sweep.sp committed] ]
+    dict set state $type queue $queue
 }
 
-proc choice::prepareOwn {type committed} {
+# The taps are fitted to VBE and dVBE of the core code, or of the other line
+# code where that one failed. Either serves, because the bipolar current is
+# dVBE/R2 whatever R1 is.
+proc choice::prepareOwn {type} {
     variable state
     variable paths
     variable run
     variable root
     variable sizes
+    variable lineCodes
+    variable coreCode
     set unit [dict get $sizes $type unit]
     set ohms [dict get $sizes $type ohms]
     set folder [file join $run $type own]
     file mkdir [file join $folder xschem]
     spiceInit $folder
 
+    set fitCode {}
+    foreach code [concat $coreCode [lsearch -all -inline -not $lineCodes $coreCode]] {
+        if {[dict exists $state $type committed $code]} {
+            set fitCode $code
+            break
+        }
+    }
+    if {$fitCode eq {}} {
+        error "no committed-tap sweep ran, so no taps can be fitted"
+    }
+    dict set state $type fitCode $fitCode
+
     set core [dict get $state $type core]
     set coreFile [file join $folder core.txt]
-    writeCore $coreFile [dict get $committed core]
+    writeCore $coreFile [dict get $state $type committed $fitCode core]
     set n2 [llength [regexp -all -line -inline {^XR2\[} $core]]
     set taps [tool [info nameofexecutable] [file join $root scripts taps.tcl] -ladder $coreFile $n2 $ohms]
     set tapsFile [file join $folder taps.txt]
@@ -552,26 +587,53 @@ proc choice::prepareOwn {type committed} {
 
     set netlist [file join $folder netlist.spice]
     writeFile $netlist [netlistText $paths $core $ladder "katslope, $type units, own taps"]
-    writeFile [file join $folder sweep.sp] [sweepDeck "katslope resistor choice: $type, own taps" $netlist]
+    set queue {}
+    foreach code $lineCodes {
+        lappend queue [sweepAttempt $folder own $code 1]
+    }
     writeFile [file join $folder noise.sp] [noiseDeck "katslope resistor choice: $type, own taps, noise" $netlist]
+    lappend queue [list $folder noise.sp noise {} 1]
     dict set state $type ownUnits [expr {[countUnits $core] + [countUnits $ladder]}]
-    dict set state $type queue [list [list $folder sweep.sp own] [list $folder noise.sp noise]]
+    dict set state $type queue $queue
 }
 
-proc choice::finish {type step folder output} {
+# Writes the deck of one attempt in the folder of a type and its taps, beside
+# its netlist, and returns its queue entry.
+proc choice::sweepAttempt {folder step code attempt} {
+    variable sweepOptions
+    set options [lindex $sweepOptions $attempt-1]
+    set deck sweep${code}_$attempt.sp
+    set title "katslope resistor choice: [file tail [file dirname $folder]], $step taps, code $code, .option $options"
+    writeFile [file join $folder $deck] [sweepDeck $title [file join $folder netlist.spice] $code $options]
+    list $folder $deck $step $code $attempt
+}
+
+proc choice::finish {type step code folder output} {
     variable state
     switch -- $step {
-        committed {
-            set result [readSweeps $folder]
-            dict set state $type committed $result
-            prepareOwn $type $result
-        }
-        own {
-            dict set state $type own [readSweeps $folder]
+        committed - own {
+            dict set state $type $step $code [readSweep $folder $code $output]
         }
         noise {
             dict set state $type noise [readNoise $folder $output]
         }
+    }
+}
+
+# Once every committed-tap code has an outcome, the own taps are fitted.
+proc choice::advance {type step} {
+    variable state
+    variable lineCodes
+    if {$step ne "committed"} {
+        return
+    }
+    foreach code $lineCodes {
+        if {![dict exists $state $type committed $code] && ![dict exists $state $type failures committed$code]} {
+            return
+        }
+    }
+    if {[catch {prepareOwn $type} message]} {
+        dict set state $type failure $message
     }
 }
 
@@ -580,35 +642,44 @@ proc choice::finish {type step folder output} {
 proc choice::launch {type} {
     variable state
     variable running
+    variable outputs
     set queue [dict get $state $type queue]
-    lassign [lindex $queue 0] folder deck step
+    lassign [lindex $queue 0] folder deck step code attempt
     dict set state $type queue [lrange $queue 1 end]
-    file delete {*}[glob -nocomplain -directory $folder sweep_code*.txt noise_core.txt]
+    file delete {*}[glob -nocomplain -directory $folder sweep_code$code.txt noise_core.txt]
     set here [pwd]
     cd $folder
     set channel [open |[list ngspice -b $deck 2>@1] r]
     cd $here
     fconfigure $channel -blocking 0
-    variable outputs
     set outputs($type) {}
-    dict set state $type step [list $folder $deck $step]
+    dict set state $type step [list $folder $deck $step $code $attempt]
     fileevent $channel readable [list ::choice::collect $type $channel]
     incr running
     puts "started $type: [file join $folder $deck]"
 }
 
+# A sweep that falls back to a transient operating point will be refused, and
+# its continuation can spend many minutes in gmin stepping, so it is stopped there.
 proc choice::collect {type channel} {
     variable state
-    variable finished
     variable outputs
-    append outputs($type) [read $channel]
+    set chunk [read $channel]
+    set from [expr {max(0, [string length $outputs($type)] - 32)}]
+    append outputs($type) $chunk
     if {![eof $channel]} {
+        set step [lindex [dict get $state $type step] 2]
+        if {$step ne "noise" && ![dict exists $state $type stopped]
+                && [string first "Transient op started" $outputs($type) $from] >= 0} {
+            dict set state $type stopped 1
+            catch {exec kill {*}[pid $channel]}
+        }
         return
     }
     fconfigure $channel -blocking 1
     set status [catch {close $channel} message]
     dict set state $type status $status
-    lappend finished $type
+    lappend ::choice::finished $type
 }
 
 proc choice::settle {type} {
@@ -616,20 +687,35 @@ proc choice::settle {type} {
     variable running
     variable outputs
     incr running -1
-    lassign [dict get $state $type step] folder deck step
+    variable sweepOptions
+    lassign [dict get $state $type step] folder deck step code attempt
     set output $outputs($type)
     set log [file join $folder [file rootname $deck].log]
     writeFile $log $output
     set errors [logErrors $output]
-    if {[dict get $state $type status] != 0 || [llength $errors] > 0} {
-        dict set state $type failure "$log: ngspice failed: [lindex [concat $errors {{exit status not 0}}] 0]"
-        dict set state $type queue {}
+    if {[dict exists $state $type stopped]} {
+        dict unset state $type stopped
+        set message "code $code: no DC operating point at the first temperature, only the transient fallback, so the run was stopped"
+    } elseif {[dict get $state $type status] != 0 || [llength $errors] > 0} {
+        set message "$log: ngspice failed: [lindex [concat $errors {{exit status not 0}}] 0]"
+    } elseif {[catch {finish $type $step $code $folder $output} message] == 0} {
+        set message {}
+    }
+    puts "finished $type: [file join $folder $deck][expr {$message eq {} ? {} : ", refused: $message"}]"
+    if {$message ne {} && $step ne "noise" && $attempt < [llength $sweepOptions]} {
+        set refused [expr {[dict exists $state $type refused] ? [dict get $state $type refused] : {}}]
+        lappend refused "$step-tap sweep at code $code with .option [lindex $sweepOptions $attempt-1] was refused ($message)"
+        dict set state $type refused $refused
+        set retry [sweepAttempt $folder $step $code [expr {$attempt + 1}]]
+        dict set state $type queue [linsert [dict get $state $type queue] 0 $retry]
         return
     }
-    if {[catch {finish $type $step $folder $output} message]} {
-        dict set state $type failure $message
-        dict set state $type queue {}
+    if {$message ne {}} {
+        dict set state $type failures $step$code $message
+    } elseif {$step ne "noise"} {
+        dict set state $type $step $code attempt $attempt
     }
+    advance $type $step
 }
 
 proc choice::runAll {} {
@@ -639,8 +725,8 @@ proc choice::runAll {} {
     variable finished {}
     variable parallel
 
-    # three ngspice runs a type, and one wait for each
-    set limit [expr {3 * [llength $types] + 1}]
+    # up to nine ngspice runs a type, and one wait for each
+    set limit [expr {9 * [llength $types] + 1}]
     for {set round 0} {$round < $limit} {incr round} {
         foreach type $types {
             if {$running >= $parallel} {
@@ -669,6 +755,14 @@ proc choice::runAll {} {
 
 # TABLE
 
+proc choice::cell {type step code key format} {
+    variable state
+    if {[dict exists $state $type $step $code $key]} {
+        return [format $format [dict get $state $type $step $code $key]]
+    }
+    return [format [regsub {\.\d+f$} $format s] failed]
+}
+
 proc choice::table {} {
     variable types
     variable state
@@ -680,35 +774,51 @@ proc choice::table {} {
         type w_um l_um unit_ohm dev${first}_mv dev${second}_mv slope${first}_mv/C slope${second}_mv/C vn_uvrms units area_um2]
     foreach type $types {
         lassign [dict get $sizes $type unit] model w l
-        set head [format "%-6s %6g %8g %9.1f" $type [expr {$w * 1e6}] [expr {$l * 1e6}] [dict get $sizes $type ohms]]
-        if {![dict exists $state $type noise]} {
-            lappend lines "$head  not finished, see below"
+        set row [format "%-6s %6g %8g %9.1f" $type [expr {$w * 1e6}] [expr {$l * 1e6}] [dict get $sizes $type ohms]]
+        if {![dict exists $state $type ownUnits]} {
+            lappend lines "$row  no own taps, see below"
             continue
         }
-        set own [dict get $state $type own]
         set units [dict get $state $type ownUnits]
-        lappend lines [format "%s %8.3f %8.3f %12.4f %12.4f %9.1f %6d %10.1f" $head \
-            [dict get $own $first deviation] [dict get $own $second deviation] \
-            [dict get $own $first slope] [dict get $own $second slope] \
-            [dict get $state $type noise] $units [expr {$units * $w * $l * 1e12}]]
+        set noise [format %9s failed]
+        if {[dict exists $state $type noise]} {
+            set noise [format %9.1f [dict get $state $type noise]]
+        }
+        lappend lines [format "%s %8s %8s %12s %12s %s %6d %10.1f" $row \
+            [cell $type own $first deviation %8.3f] [cell $type own $second deviation %8.3f] \
+            [cell $type own $first slope %12.4f] [cell $type own $second slope %12.4f] \
+            $noise $units [expr {$units * $w * $l * 1e12}]]
     }
+
     lappend lines {} "Committed taps, before each type's own fit:"
-    lappend lines [format "%-6s %8s %8s %12s %12s %6s" type dev${first}_mv dev${second}_mv slope${first}_mv/C slope${second}_mv/C units]
+    lappend lines [format "%-6s %8s %8s %12s %12s %6s %8s" type dev${first}_mv dev${second}_mv slope${first}_mv/C slope${second}_mv/C units fit_code]
     foreach type $types {
-        if {![dict exists $state $type committed]} {
-            lappend lines [format "%-6s  not finished" $type]
+        if {![dict exists $state $type committedUnits]} {
+            lappend lines [format "%-6s  not prepared" $type]
             continue
         }
-        set committed [dict get $state $type committed]
-        lappend lines [format "%-6s %8.3f %8.3f %12.4f %12.4f %6d" $type \
-            [dict get $committed $first deviation] [dict get $committed $second deviation] \
-            [dict get $committed $first slope] [dict get $committed $second slope] \
-            [dict get $state $type committedUnits]]
+        set fitCode [expr {[dict exists $state $type fitCode] ? [dict get $state $type fitCode] : "-"}]
+        lappend lines [format "%-6s %8s %8s %12s %12s %6d %8s" $type \
+            [cell $type committed $first deviation %8.3f] [cell $type committed $second deviation %8.3f] \
+            [cell $type committed $first slope %12.4f] [cell $type committed $second slope %12.4f] \
+            [dict get $state $type committedUnits] $fitCode]
     }
-    lappend lines {} "Area is the unit's drawn body (w x l) times the unit count of R2 and the ladder, without heads or spacing."
+
+    lappend lines {} "Schematic, typical (tt, 3.3 V), DC sweep 125 to -40 C in 5 C steps, noise at code 15 and 27 C from 1 Hz to 1 MHz."
+    lappend lines "Area is the unit's drawn body (w x l) times the unit count of R2 and the ladder, without heads or spacing."
     foreach type $types {
         if {[dict exists $state $type failure]} {
             lappend lines "$type failed: [dict get $state $type failure]"
+        }
+        if {[dict exists $state $type refused]} {
+            foreach message [dict get $state $type refused] {
+                lappend lines "$type: $message, so it was run with the next options."
+            }
+        }
+        if {[dict exists $state $type failures]} {
+            dict for {step message} [dict get $state $type failures] {
+                lappend lines "$type $step failed: $message"
+            }
         }
     }
     join $lines \n
@@ -762,7 +872,7 @@ proc choice::main {arguments} {
     writeFile [file join $run choice.txt] "$text\n"
     puts $text
     foreach type $types {
-        if {[dict exists $state $type failure]} {
+        if {[dict exists $state $type failure] || [dict exists $state $type failures]} {
             return 1
         }
     }

@@ -2,7 +2,7 @@ package require Tcl 8.6
 
 namespace eval measure {
     namespace export readTable readSweeps readVectors readVectorSweeps \
-        lineFit valueAt targetSlope sweepFigures settleTime loopGain \
+        lineFit valueAt largestKink targetSlope sweepFigures settleTime loopGain \
         stackRuns readLoopGain unityCrossing phaseMargin coreRunning cardNf figure
 
     variable boltzmannOverCharge 8.617333e-5   ;# V/K
@@ -386,6 +386,35 @@ proc measure::valueAt {x y position} {
             return [expr {$y0 + ($y1 - $y0) * ($position - $x0) / ($x1 - $x0)}]
         }
     }
+}
+
+# Largest |y[i+1] - 2 y[i] + y[i-1]| on a uniform grid, in the unit of y. A
+# smooth sweep keeps it far below its line deviation, so a point that jumped
+# to another solution shows up here.
+proc measure::largestKink {x y} {
+    checkList $x x 3
+    checkList $y y 3
+    if {[llength $x] != [llength $y]} {
+        error "x has [llength $x] points and y [llength $y]"
+    }
+    set step [expr {[lindex $x 1] - [lindex $x 0]}]
+    if {$step == 0.0} {
+        error "x does not move from point 0 to point 1"
+    }
+    for {set i 2} {$i < [llength $x]} {incr i} {
+        set here [expr {[lindex $x $i] - [lindex $x $i-1]}]
+        if {abs($here - $step) > 1e-6 * abs($step)} {
+            error "x is not evenly spaced at point $i ($here against $step)"
+        }
+    }
+    set largest 0.0
+    for {set i 1} {$i < [llength $y] - 1} {incr i} {
+        set kink [expr {abs([lindex $y $i+1] - 2.0 * [lindex $y $i] + [lindex $y $i-1])}]
+        if {$kink > $largest} {
+            set largest $kink
+        }
+    }
+    return $largest
 }
 
 # SWEEP FIGURES

@@ -24,15 +24,17 @@ close $channel
 # PLOT
 set script [file join $folder plot.gp]
 set channel [open $script w]
-puts $channel "set terminal pngcairo size 800,560 font ',10'
+puts $channel "set terminal pngcairo size 640,440 font ',9'
 set output '$png'
 set xlabel 'temperature (C)'
 set ylabel 'VOUT (V)'
 set xrange \[-40:125\]
 set grid
 set key off
+set cbrange \[0:15\]
+set cblabel 'code'
 set title 'katslope VOUT, codes 0 to 15, typical, schematic'
-plot for \[code=0:15\] '$data' index code using 1:2 with lines lw 1.5 lc palette frac code/15.0"
+plot for \[code=0:15\] '$data' index code using 1:2 with lines lw 1.2 lc palette cb code"
 close $channel
 exec gnuplot $script
 puts "wrote $png"

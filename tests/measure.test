@@ -250,6 +250,39 @@ test valueAt-2 {outside the table fails} -body {
     measure::valueAt {20 25 30} {1.0 2.0 3.0} 31
 } -returnCodes error -match glob -result {*outside*}
 
+# y = 3 x^2 on a 5-step grid has second difference 2 * 3 * 25 = 150
+test largestKink-1 {parabola gives 2 a h^2} -body {
+    set x {-10 -5 0 5 10 15}
+    set y [lmap u $x {expr {3.0 * $u * $u}}]
+    near [measure::largestKink $x $y] 150.0 1e-9
+} -result 1
+
+test largestKink-2 {a dip counts by size, and the larger of two wins in either order} -body {
+    set x {0 1 2 3 4 5 6}
+    list [measure::largestKink $x {0 0 -2 0 0 1 0}] [measure::largestKink $x {0 1 0 0 -2 0 0}] \
+        [measure::largestKink {6 5 4 3 2 1 0} {0 0 -2 0 0 1 0}]
+} -result {4.0 4.0 4.0}
+
+test largestKink-3 {a straight line has none} -body {
+    expr {[measure::largestKink {125 120 115 110} {1.125 1.12 1.115 1.11}] < 1e-12}
+} -result 1
+
+test largestKink-4 {uneven grid fails} -body {
+    measure::largestKink {0 1 3 4} {0 1 2 3}
+} -returnCodes error -match glob -result {x is not evenly spaced at point 2*}
+
+test largestKink-5 {two points are too few} -body {
+    measure::largestKink {0 1} {0 1}
+} -returnCodes error -match glob -result {*2 points, at least 3 needed}
+
+test largestKink-6 {text in the data fails} -body {
+    measure::largestKink {0 1 2} {0 x 2}
+} -returnCodes error -match glob -result {y point 1: 'x' is not a finite number}
+
+test largestKink-7 {unequal lengths fail} -body {
+    measure::largestKink {0 1 2 3} {0 1 2}
+} -returnCodes error -match glob -result {x has 4 points and y 3}
+
 # SWEEP FIGURES
 
 # Sweeps in 5 C steps. Each code's deviation multiplies a pattern with zero

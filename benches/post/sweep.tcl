@@ -9,6 +9,10 @@ for {set code 0} {$code < 16} {incr code} {
     } elseif {$scale ne $temperatures} {
         error "code $code was swept over other temperatures"
     }
+    # a device vector that was not saved reads as one value at every point
+    if {[llength [lsort -unique -real $q1]] < 2 || [llength [lsort -unique -real $q2]] < 2} {
+        error "code $code: a branch current holds one value at every temperature, so it was not saved"
+    }
     foreach tempC $scale d $dvbe a $q1 b $q2 {
         checkCore $d $tempC $a $b
     }

@@ -18,3 +18,29 @@ katslope carries the switched-resistor PTAT reference generator of Y.-C. Tai, "O
 | no output buffer | two-stage buffer with a PMOS input pair and a 12 pF MIM filter at its input, driving 10 pF and 50 kOhm | The column readout loads the reference, and the filter sets the white-noise bandwidth. |
 | switch control at the supply | one-hot decoder in sg13g2 cells at 1.2 V and 16 level shifters to VDDA, bit 0 waking high | The code pins come from the sensor's 1.2 V register bank, and the ladder must sit at code 0 while VDDD is absent. |
 | collector current 22 uA, 416 uW | about 9 uA a branch at code 7, about 118 uA in all with the load at typical | The supply-current limit of the specification (160 uA). |
+
+## Resistor type
+
+R1, R2 and R3 are built from one unit, so the resistor's own coefficient cancels in the ratios but still decides how PTAT the core current dVBE/R2 is, and so the curvature left in VOUT. We compared the kit's three poly resistors in two steps, both on the schematic at typical.
+
+First, the resistors bench (`make resistors`) runs one 584 Ohm unit of each type at 5 uA. The kit's r3_cmc models keep their coefficients in ngspice and give both thermal and flicker noise. Above the flicker corner the density equals 4kTR within 0.02 %.
+
+| type | TC1 at 27 C (ppm/K) | TC2 (ppm/K2) | flicker corner at 5 uA (Hz) |
+|---|---|---|---|
+| rsil | 3100 | 0.30 | 6 |
+| rppd | 36 | 0.35 | 64 |
+| rhigh | -2300 | 2.10 | 467 |
+
+The 1 um by 2 um rppd unit reads 36 ppm/K because its end resistance (-950 ppm/K) pulls down the body's 170 ppm/K.
+
+Second, `make choice` puts each type in as R2 and every ladder unit, each unit sized to 584 Ohm, fits the taps to that type's own core sweep (one pass, no correction), sweeps codes 7 and 8 from 125 to -40 C and integrates the noise at code 15 from 1 Hz to 1 MHz. The area is the drawn body of R2 and the ladder, without heads or spacing.
+
+| type | unit W/L (um) | line deviation code 7 (mV) | line deviation code 8 (mV) | noise code 15 (uVrms) | units | resistor area (um2) |
+|---|---|---|---|---|---|---|
+| rsil | 0.5/42.035 | 0.405 | 0.511 | 270.3 | 1616 | 33,964 |
+| rppd | 1/2 | 0.685 | 0.776 | 220.5 | 1568 | 3,136 |
+| rhigh | 3/1.14 | 1.324 | 1.398 | 256.0 | 1532 | 5,239 |
+
+That run used the default reltol, which leaves point-to-point steps of up to 0.4 mV. A rerun of code 7 with reltol 1e-5 gave 0.344 mV for rsil and 0.639 mV for rppd, so the ranking stands. With the committed taps, rhigh at code 7 found no DC operating point at 125 C, so its taps were fitted from its code-8 core sweep instead.
+
+rsil is the straightest, by about 0.3 mV. We keep rppd in this version because rsil already gives 270 uVrms at typical, over the 250 uVrms noise limit that the specification sets at the slow corner, and because its body area alone takes most of the 0.04 mm2 target for the core, amplifier and ladder. Every type meets the 4 mV limit and the 1.5 mV stretch row. The rsil strings have eleven times the body area of rppd, and so more capacitance along the strings, which may be the source of the extra noise. It has not been broken down by source. Until it is, the choice stays open in signoff/pending.
