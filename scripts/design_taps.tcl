@@ -42,9 +42,15 @@ proc unitOhms {} {
     }
 }
 
+# rising temperature, as taps.tcl reads it; the sweep runs from the hot end
 proc writeColumns {path scale vectors} {
     set channel [open $path w]
+    set points {}
     for {set i 0} {$i < [llength $scale]} {incr i} {
+        lappend points [list [lindex $scale $i] $i]
+    }
+    foreach point [lsort -real -index 0 $points] {
+        set i [lindex $point 1]
         set line {}
         foreach vector $vectors {
             append line [format " %.8e %.8e" [lindex $scale $i] [lindex $vector $i]]
