@@ -2,7 +2,8 @@ katslope brownout: VDDA falls from 3.0 to 1.0 V for 20 us and returns
 .include spice/katslope.spice
 
 * SUPPLIES
-* Up in 10 us, down to 1.0 V from 40 to 45 us, held to 65 us, back at 70 us.
+* The case is set at 3.0 V whatever the corner's supply. Up in 10 us, down
+* to 1.0 V from 40 to 45 us, held to 65 us, back at 70 us.
 Vvdda vdda_source 0 pwl(0 0 10u 3.0 40u 3.0 45u 1.0 65u 1.0 70u 3.0)
 Rvdda vdda_source vdda 2
 Vvddd vddd_source 0 pwl(0 0 10u {vddd})
@@ -25,7 +26,7 @@ Rload vout 0 50k
 .options method=gear reltol=1e-4
 .control
 save v(vout) v(xdut.xloops.va) v(xdut.xloops.xref.xcore.e2) @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
-tran 20n 120u uic
+tran 100n 120u uic
 let q1_branch = @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids]
 let q2_branch = @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
 let dvbe = v(xdut.xloops.va) - v(xdut.xloops.xref.xcore.e2)

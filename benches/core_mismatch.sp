@@ -2,12 +2,14 @@ katslope core_mismatch: dVBE of the core at code 15, one mismatch sample a run
 .include spice/kat_ref.spice
 
 * SUPPLY
-Vvdda vdda_source 0 {vdd}
+* A 10 us ramp and a transient in place of an operating point: with mismatch
+* the operating point needs minutes of pseudo-transient and fails in some samples.
+Vvdda vdda_source 0 pwl(0 0 10u {vdd})
 Rvdda vdda_source vdda 2
 
 * SWITCH LINES
 * Code 15, driven at VDDA through 1 kOhm as the level shifters would.
-Vsw_on sw_on_source 0 {vdd}
+Vsw_on sw_on_source 0 pwl(0 0 10u {vdd})
 Rsw15 sw_on_source sw15 1k
 Rsw_off sw_off 0 1k
 Xref vdda 0 vg vg va vb vtap ibb
@@ -19,13 +21,13 @@ Xbuffer vdda 0 vtap vout vout ibb kat_buffer
 Cload vout 0 10p
 Rload vout 0 50k
 
+.options method=gear reltol=1e-4
 .control
-save v(va) v(vb) v(xref.xcore.e2) @n.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xref.xcore.xmc3.nsg13_hv_pmos[ids]
-op
+save v(vout) v(va) v(xref.xcore.e2) @n.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+tran 100n 40u uic
 let q1_branch = @n.xref.xcore.xmc1.nsg13_hv_pmos[ids]
 let q2_branch = @n.xref.xcore.xmc3.nsg13_hv_pmos[ids]
 let dvbe = v(va) - v(xref.xcore.e2)
-echo "dvbe q1_branch q2_branch" > core_mismatch.txt
-echo "$&dvbe $&q1_branch $&q2_branch" >> core_mismatch.txt
+wrdata core_mismatch.txt v(vout) dvbe q1_branch q2_branch
 .endc
 .end

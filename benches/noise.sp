@@ -2,7 +2,8 @@ katslope noise: output noise at code 15 from 1 Hz to 1 MHz
 .include spice/katslope.spice
 
 * SUPPLIES
-Vvdda vdda_source 0 {vdd}
+* The noise analysis needs an AC value on its input source.
+Vvdda vdda_source 0 dc {vdd} ac 1
 Rvdda vdda_source vdda 2
 Vvddd vddd_source 0 {vddd}
 Rvddd vddd_source vddd 1
@@ -20,20 +21,30 @@ Xdut vdda vddd 0 code3 code2 code1 code0 rstn vout katslope
 Cload vout 0 10p
 Rload vout 0 50k
 
-* KLU breaks .noise, so this deck keeps the default solver.
+* OPERATING POINT
+* ngspice's transient fallback leaves each bipolar's capacitor companion
+* conductance (C over the last time step) in the small-signal model that the
+* noise analysis uses, so optran below switches it off, and an operating point
+* that Newton, gmin or source stepping cannot reach ends the run. keepopinfo
+* keeps the operating point for the core check. KLU breaks .noise, so the
+* default solver stays.
+.option keepopinfo rshunt=1e12
+
 .control
-save v(vout) v(xdut.xloops.va) v(xdut.xloops.xref.xcore.e2) @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
-op
-let q1_branch = @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids]
-let q2_branch = @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+set strict_errorhandling
+optran 1 1 1 0 1u 0
+save all @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+noise v(vout) vvdda dec 20 1 1meg 1
+
+* integrated noise of every source, 1 Hz to 1 MHz
+setplot noise2
+print all > noise_sources.txt
+
+* operating point, two plots back
+setplot previous
+setplot previous
 let dvbe = v(xdut.xloops.va) - v(xdut.xloops.xref.xcore.e2)
 echo "dvbe q1_branch q2_branch" > noise_core.txt
-echo "$&dvbe $&q1_branch $&q2_branch" >> noise_core.txt
-noise v(vout) vvdda dec 20 1 1meg 1
-setplot noise2
-let vn_uvrms = onoise_total * 1e6
-echo vn_uvrms = $&vn_uvrms
-setplot noise1
-print onoise_spectrum > noise_spectrum.txt
+echo "$&dvbe $&@n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids] $&@n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]" >> noise_core.txt
 .endc
 .end

@@ -8,11 +8,11 @@ Vvddd vddd_source 0 {vddd}
 Rvddd vddd_source vddd 1
 
 * CODE PINS
-.param code=0
-Vcode3 code3_source 0 {vddd*floor(code/8)}
-Vcode2 code2_source 0 {vddd*(floor(code/4)-2*floor(code/8))}
-Vcode1 code1_source 0 {vddd*(floor(code/2)-2*floor(code/4))}
-Vcode0 code0_source 0 {vddd*(code-2*floor(code/2))}
+* The control section sets each bit with alter, so a new code needs no parse.
+Vcode3 code3_source 0 0
+Vcode2 code2_source 0 0
+Vcode1 code1_source 0 0
+Vcode0 code0_source 0 0
 Vrstn rstn_source 0 {vddd}
 Rcode3 code3_source code3 1k
 Rcode2 code2_source code2 1k
@@ -29,50 +29,59 @@ Rload vout 0 50k
 * Each loop is cut between its returning side y and its input side x. The
 * 0 V sources sense the currents. A run drives either the series voltage
 * (voltage injection) or the shunt current (current injection).
-.param core_v=0 core_i=0 buffer_v=0 buffer_i=0
 Vcore_y ampout core_node dc 0
-Vcore_inject core_node core_x dc 0 ac {core_v}
+Vcore_inject core_node core_x dc 0 ac 0
 Vcore_x core_x vg dc 0
-Icore_inject 0 core_node dc 0 ac {core_i}
+Icore_inject 0 core_node dc 0 ac 0
 Vbuffer_y vout buffer_node dc 0
-Vbuffer_inject buffer_node buffer_x dc 0 ac {buffer_v}
+Vbuffer_inject buffer_node buffer_x dc 0 ac 0
 Vbuffer_x buffer_x fb dc 0
-Ibuffer_inject 0 buffer_node dc 0 ac {buffer_i}
+Ibuffer_inject 0 buffer_node dc 0 ac 0
+
+* OPERATING POINT
+* Every AC analysis solves its operating point from scratch. ngspice's
+* transient fallback leaves each bipolar's capacitor companion conductance (C
+* over the last time step) in the small-signal model that the AC analysis
+* uses, so optran below switches it off, and an operating point that Newton,
+* gmin or source stepping cannot reach ends the run. keepopinfo keeps each
+* operating point for the core check.
+.option klu keepopinfo rshunt=1e12
+.csparam logic_high = {vddd}
 
 .control
 save v(core_x) v(core_node) i(vcore_x) i(vcore_y) v(buffer_x) v(buffer_node) i(vbuffer_x) i(vbuffer_y) v(xdut.va) v(xdut.xref.xcore.e2) @n.xdut.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xref.xcore.xmc3.nsg13_hv_pmos[ids]
 set appendwrite
+set strict_errorhandling
+optran 1 1 1 0 1u 0
 echo "code dvbe q1_branch q2_branch" > stability_core.txt
 let code = 0
 while code < 16
-  alterparam code = $&code
-  alterparam core_v = 1
-  alterparam core_i = 0
-  alterparam buffer_v = 0
-  alterparam buffer_i = 0
-  reset
-  op
-  let q1_branch = @n.xdut.xref.xcore.xmc1.nsg13_hv_pmos[ids]
-  let q2_branch = @n.xdut.xref.xcore.xmc3.nsg13_hv_pmos[ids]
-  let dvbe = v(xdut.va) - v(xdut.xref.xcore.e2)
-  echo "$&code $&dvbe $&q1_branch $&q2_branch" >> stability_core.txt
-  ac dec 20 10 100meg
-  wrdata stability_core_voltage.txt v(core_x) v(core_node)
-  alterparam core_v = 0
-  alterparam core_i = 1
-  reset
-  ac dec 20 10 100meg
-  wrdata stability_core_current.txt i(vcore_x) i(vcore_y)
-  alterparam core_i = 0
-  alterparam buffer_v = 1
-  reset
-  ac dec 20 10 100meg
-  wrdata stability_buffer_voltage.txt v(buffer_x) v(buffer_node)
-  alterparam buffer_v = 0
-  alterparam buffer_i = 1
-  reset
-  ac dec 20 10 100meg
-  wrdata stability_buffer_current.txt i(vbuffer_x) i(vbuffer_y)
+  let level = logic_high * floor(code / 8)
+  alter vcode3 dc = $&level
+  let level = logic_high * (floor(code / 4) - 2 * floor(code / 8))
+  alter vcode2 dc = $&level
+  let level = logic_high * (floor(code / 2) - 2 * floor(code / 4))
+  alter vcode1 dc = $&level
+  let level = logic_high * (code - 2 * floor(code / 2))
+  alter vcode0 dc = $&level
+
+  foreach loop core buffer
+    alter v{$loop}_inject acmag = 1
+    ac dec 20 10 100meg
+    wrdata stability_{$loop}_voltage.txt v({$loop}_x) v({$loop}_node)
+    alter v{$loop}_inject acmag = 0
+    setplot previous
+    let dvbe = v(xdut.va) - v(xdut.xref.xcore.e2)
+    echo "$&code $&dvbe $&@n.xdut.xref.xcore.xmc1.nsg13_hv_pmos[ids] $&@n.xdut.xref.xcore.xmc3.nsg13_hv_pmos[ids]" >> stability_core.txt
+
+    alter i{$loop}_inject acmag = 1
+    ac dec 20 10 100meg
+    wrdata stability_{$loop}_current.txt i(v{$loop}_x) i(v{$loop}_y)
+    alter i{$loop}_inject acmag = 0
+    setplot previous
+    let dvbe = v(xdut.va) - v(xdut.xref.xcore.e2)
+    echo "$&code $&dvbe $&@n.xdut.xref.xcore.xmc1.nsg13_hv_pmos[ids] $&@n.xdut.xref.xcore.xmc3.nsg13_hv_pmos[ids]" >> stability_core.txt
+  end
   destroy all
   let code = code + 1
 end

@@ -2,16 +2,15 @@ katslope startup_state: recovery from the state with current in R1 but not in th
 .include spice/katslope.spice
 
 * SUPPLIES
-* Already up: the run starts from the initial condition below.
-Vvdda vdda_source 0 {vdd}
+Vvdda vdda_source 0 pwl(0 0 10u {vdd})
 Rvdda vdda_source vdda 2
-Vvddd vddd_source 0 {vddd}
+Vvddd vddd_source 0 pwl(0 0 10u {vddd})
 Rvddd vddd_source vddd 1
 
 * CODE PINS
 * Code 0, where R1 is smallest and the false state holds the most current.
 Vcode code_source 0 0
-Vrstn rstn_source 0 {vddd}
+Vrstn rstn_source 0 pwl(0 0 10u {vddd})
 Rcode3 code_source code3 1k
 Rcode2 code_source code2 1k
 Rcode1 code_source code1 1k
@@ -24,16 +23,26 @@ Cload vout 0 10p
 Rload vout 0 50k
 
 * FALSE STATE
-* VA = VB = 0.62 V leaves the bipolars at a few nA while R1 carries about 5 uA.
-.ic v(xdut.xloops.va)=0.62 v(xdut.xloops.vb)=0.62 v(xdut.xloops.xref.xcore.e2)=0.62
+* At slow, -40 C, VA = VB = 0.62 V leaves the bipolars at a few nA while R1
+* carries about 5 uA. Two kit NMOS clamps hold VA and VB there until 30 us
+* and open in 1 us. They reach the inner nets by their flattened names. An
+* .ic does the same in principle, but the operating point that holds it does
+* not converge (gmin and source stepping both fail), and ngspice then drops
+* the .ic in its transient operating point.
+Vhold hold 0 0.62
+Vclamp clamp 0 pwl(0 0 10u {vdd} 30u {vdd} 31u 0)
+XMhold_va xdut.xloops.va clamp hold 0 sg13_hv_nmos w=100u l=0.45u ng=10
+XMhold_vb xdut.xloops.vb clamp hold 0 sg13_hv_nmos w=100u l=0.45u ng=10
 
-.options method=gear reltol=1e-4
+* With the default trtol of 7 some samples stop with a timestep too small in
+* Q1 as the clamps open; a tighter truncation error limit runs them.
+.options method=gear reltol=1e-4 trtol=1
 .control
-save v(vout) v(xdut.xloops.va) v(xdut.xloops.xref.xcore.e2) @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
-tran 20n 60u uic
+save v(vout) v(xdut.xloops.va) v(xdut.xloops.vb) v(xdut.xloops.xref.xcore.e2) @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+tran 100n 80u uic
 let q1_branch = @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids]
 let q2_branch = @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
 let dvbe = v(xdut.xloops.va) - v(xdut.xloops.xref.xcore.e2)
-wrdata startup_state.txt v(vout) dvbe q1_branch q2_branch
+wrdata startup_state.txt v(vout) dvbe q1_branch q2_branch v(xdut.xloops.va) v(xdut.xloops.vb)
 .endc
 .end

@@ -2,8 +2,8 @@ package require Tcl 8.6
 
 namespace eval measure {
     namespace export readTable readSweeps readVectors readVectorSweeps \
-        lineFit valueAt largestKink targetSlope sweepFigures settleTime loopGain \
-        stackRuns readLoopGain unityCrossing phaseMargin coreRunning cardNf figure
+        lineFit valueAt largestKink targetSlope sweepFigures settleTime followerError loopGain \
+        stackRuns readLoopGain unityCrossing phaseMargin noiseShares idealDvbe coreRunning cardNf figure
 
     variable boltzmannOverCharge 8.617333e-5   ;# V/K
     variable codes 16
@@ -536,6 +536,31 @@ proc measure::settleTime {t v rampEnd tolerance {hold {}}} {
     return [expr {max(0.0, $entry - $rampEnd)}]
 }
 
+# FOLLOWER
+
+# Largest distance of a unity-gain follower's output from its input, in
+# percent of the input, over a DC sweep. Offset counts as well as gain.
+proc measure::followerError {input output} {
+    checkList $input input 2
+    checkList $output output 2
+    if {[llength $input] != [llength $output]} {
+        error "input has [llength $input] points and output [llength $output]"
+    }
+    set worst 0.0
+    set index 0
+    foreach in $input out $output {
+        if {$in <= 0.0} {
+            error "input point $index is $in V, not positive"
+        }
+        set error [expr {100.0 * abs($out - $in) / $in}]
+        if {$error > $worst} {
+            set worst $error
+        }
+        incr index
+    }
+    return $worst
+}
+
 # LOOP GAIN
 
 # Middlebrook's double injection ("Measurement of loop gain in feedback
@@ -658,20 +683,149 @@ proc measure::phaseMargin {frequencies gains} {
     return [expr {180.0 + $phase}]
 }
 
+# NOISE
+
+# Shares of the integrated output noise by groups of sources, in percent of
+# the noise power. The file is what "print all" writes in ngspice's noise2
+# plot, one "name = value" line a vector in V rms: onoise_total for the
+# output, onoise_total_<instance>_<source> for each source and
+# onoise_total_<instance> for each instance's sum. ngspice 45 keeps the sum of
+# an OSDI instance in the column of another source, so only source lines are
+# added, and their squares must match onoise_total squared within 1 %.
+# groups lists names and glob patterns on <instance>_<source>; a source joins
+# the first group that matches, and one that matches none fails. Returns a
+# dict: total (V rms) and shares (group to percent, in the order given).
+proc measure::noiseShares {file groups} {
+    if {[llength $groups] == 0 || [llength $groups] % 2 != 0} {
+        error "groups must be pairs of a name and a pattern list"
+    }
+    if {![file isfile $file]} {
+        error "$file: no such file"
+    }
+    set channel [open $file r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    # values of every onoise_total line
+    set total {}
+    set sources {}
+    set names [dict create]
+    set lineNumber 0
+    foreach line $lines {
+        incr lineNumber
+        if {[string trim $line] eq {}} {
+            continue
+        }
+        if {![regexp {^(.*\S)\s+=\s+(\S+)$} [string trim $line] -> name text]} {
+            error "$file line $lineNumber: '$line' is not a line 'name = value'"
+        }
+        if {![string match onoise_total* $name]} {
+            continue
+        }
+        set value [parseNumber $text "$file line $lineNumber ($name)"]
+        if {$value < 0.0} {
+            error "$file line $lineNumber: $name is negative"
+        }
+        if {$name eq "onoise_total"} {
+            if {$total ne {}} {
+                error "$file line $lineNumber: onoise_total given twice"
+            }
+            set total $value
+        } elseif {[string match onoise_total_* $name]} {
+            set key [string range $name 13 end]
+            lappend sources $key $value
+            dict set names $key 1
+        } else {
+            error "$file line $lineNumber: $name is neither onoise_total nor one of its sources"
+        }
+    }
+    if {$total eq {}} {
+        error "$file: no onoise_total"
+    }
+    if {$total <= 0.0} {
+        error "$file: onoise_total is $total"
+    }
+
+    # instance sums are the names that another name continues after an underscore
+    set sums [dict create]
+    dict for {key unused} $names {
+        set at 0
+        while {[set at [string first _ $key $at]] > 0} {
+            set prefix [string range $key 0 $at-1]
+            if {[dict exists $names $prefix]} {
+                dict set sums $prefix 1
+            }
+            incr at
+        }
+    }
+
+    set powers [dict create]
+    foreach {group patterns} $groups {
+        if {[dict exists $powers $group]} {
+            error "group $group given twice"
+        }
+        dict set powers $group 0.0
+    }
+    set sum 0.0
+    set count 0
+    foreach {key value} $sources {
+        if {[dict exists $sums $key]} {
+            continue
+        }
+        set found {}
+        foreach {group patterns} $groups {
+            foreach pattern $patterns {
+                if {[string match $pattern $key]} {
+                    set found $group
+                    break
+                }
+            }
+            if {$found ne {}} {
+                break
+            }
+        }
+        if {$found eq {}} {
+            error "$file: source $key is in no group"
+        }
+        set power [expr {$value * $value}]
+        dict set powers $found [expr {[dict get $powers $found] + $power}]
+        set sum [expr {$sum + $power}]
+        incr count
+    }
+    if {$count == 0} {
+        error "$file: no noise sources"
+    }
+    set ratio [expr {$sum / ($total * $total)}]
+    if {abs($ratio - 1.0) > 0.01} {
+        error [format "%s: the sources add up to %.4g V rms, but onoise_total is %.4g V rms" \
+            $file [expr {sqrt($sum)}] $total]
+    }
+
+    set shares [dict create]
+    dict for {group power} $powers {
+        dict set shares $group [expr {100.0 * $power / $sum}]
+    }
+    return [dict create total $total shares $shares]
+}
+
 # CORE CHECK
 
-proc measure::coreRunning {dvbe tempC nf ratio} {
+# nf kT/q ln 8 in V, the dVBE of a 1:8 pair at equal currents
+proc measure::idealDvbe {tempC nf} {
     variable boltzmannOverCharge
-    checkNumber $dvbe dVBE
     checkNumber $tempC temperature
     checkNumber $nf nf
-    checkNumber $ratio "current ratio"
     set kelvin [expr {$tempC + 273.15}]
     if {$kelvin <= 0.0 || $nf <= 0.0} {
         error "temperature $tempC C or nf $nf out of range"
     }
+    expr {$nf * $boltzmannOverCharge * $kelvin * log(8.0)}
+}
 
-    set expected [expr {$nf * $boltzmannOverCharge * $kelvin * log(8.0)}]
+proc measure::coreRunning {dvbe tempC nf ratio} {
+    checkNumber $dvbe dVBE
+    checkNumber $ratio "current ratio"
+    set expected [idealDvbe $tempC $nf]
     set failures {}
     if {abs($dvbe / $expected - 1.0) > 0.10} {
         lappend failures [format "dVBE %.2f mV is more than 10 %% from nf kT/q ln 8 = %.2f mV" \

@@ -599,9 +599,75 @@ test readLoopGain-3 {missing current file fails} -body {
     measure::readLoopGain [case measure_loop_v.txt] [case measure_loop_absent.txt]
 } -returnCodes error -match glob -result {*no such file}
 
+# NOISE SHARES
+
+set noiseGroups {amp {*.xamp.*} core {*.xcore.*} ladder {*.xladder.*} load {rload*}}
+
+# the source lines add up to 5 uV rms; the instance sums are wrong on purpose
+test noiseShares-1 {shares from the source lines alone} -body {
+    set noise [measure::noiseShares [case measure_noise_sources.txt] $noiseGroups]
+    list [near [dict get $noise total] 5e-6 1e-12] \
+        [lmap {group share} [dict get $noise shares] {list $group [format %.3f $share]}]
+} -result {1 {{amp 32.000} {core 32.000} {ladder 0.000} {load 36.000}}}
+
+test noiseShares-2 {a source joins the first group that matches} -body {
+    set noise [measure::noiseShares [case measure_noise_sources.txt] {all {*} amp {*.xamp.*}}]
+    lmap {group share} [dict get $noise shares] {format %.3f $share}
+} -result {100.000 0.000}
+
+test noiseShares-3 {a missing source line fails the sum} -body {
+    measure::noiseShares [case measure_noise_missing.txt] $noiseGroups
+} -returnCodes error -match glob -result {*the sources add up to 4.583e-06 V rms, but onoise_total is 5e-06 V rms}
+
+test noiseShares-4 {a source in no group fails} -body {
+    measure::noiseShares [case measure_noise_sources.txt] {amp {*.xamp.*} core {*.xcore.*}}
+} -returnCodes error -match glob -result {*source * is in no group}
+
+test noiseShares-5 {garbled, missing and incomplete files fail} -body {
+    list [catch {measure::noiseShares [case measure_noise_garbled.txt] $noiseGroups} garbled] $garbled \
+         [catch {measure::noiseShares [case measure_noise_no_total.txt] $noiseGroups} total] $total \
+         [catch {measure::noiseShares [case measure_noise_absent.txt] $noiseGroups}] \
+         [catch {measure::noiseShares [case measure_noise_sources.txt] {amp}}]
+} -match glob -result {1 {*line 18: 'onoise_total_rload_thermal = 3.0e-06 V' is not a line 'name = value'} 1 {*no onoise_total} 1 1}
+
+# kT/C at 27 C over 1 pF is 64.37 uV rms; the 7.5k || 1p pole at 21.2 MHz
+# passes 99.87 % of it below 10 GHz. r1 carries 3/4 of the noise power.
+test noiseShares-6 {resistor noise from ngspice} -body {
+    set folder [runDeck measure_noise_deck.txt]
+    set noise [measure::noiseShares [file join $folder noise_sources.txt] {r1 {r1*} r2 {r2*}}]
+    list [near [dict get $noise total] 64.33e-6 0.3e-6] \
+        [near [dict get $noise shares r1] 75.0 0.1] [near [dict get $noise shares r2] 25.0 0.1]
+} -result {1 1 1}
+
 # CORE CHECK
 
 # nf kT/q ln 8 at 125 C with nf = 1 is 71.3455 mV
+test followerError-1 {known answer: 1 mV low at 1.0 V is 0.1 %} -body {
+    near [measure::followerError {0.8 1.0 1.2} {0.8 0.999 1.2}] 0.1 1e-9
+} -result 1
+
+test followerError-2 {the worst point wins wherever it lies, either sign} -body {
+    list [near [measure::followerError {0.75 1.32} {0.75075 1.32}] 0.1 1e-9] \
+         [near [measure::followerError {0.75 1.32} {0.75 1.3173}] 0.2045454545 1e-9] \
+         [near [measure::followerError {1.32 0.75} {1.3173 0.75}] 0.2045454545 1e-9]
+} -result {1 1 1}
+
+test followerError-3 {missing, unequal or garbled input fails} -body {
+    list [catch {measure::followerError {} {}}] [catch {measure::followerError {1.0 1.1} {1.0}}] \
+         [catch {measure::followerError {1.0 nan} {1.0 1.0}}] [catch {measure::followerError {0.0 1.0} {0.0 1.0}}]
+} -result {1 1 1 1}
+
+test idealDvbe-1 {kT/q ln 8 at 125 and -40 C, scaled by nf} -body {
+    list [near [measure::idealDvbe 125 1.0] 0.0713455 1e-6] \
+         [near [measure::idealDvbe -40 1.0077691] 0.0421033 1e-6] \
+         [near [measure::idealDvbe 27 2.0] 0.1075692 1e-6]
+} -result {1 1 1}
+
+test idealDvbe-2 {garbled or impossible input fails} -body {
+    list [catch {measure::idealDvbe {} 1.0}] [catch {measure::idealDvbe 27 abc}] \
+         [catch {measure::idealDvbe -300 1.0}] [catch {measure::idealDvbe 27 0}]
+} -result {1 1 1 1}
+
 test coreRunning-1 {dVBE inside 10 % passes, in kelvin} -body {
     list [measure::coreRunning 0.0713455 125 1.0 1.0] \
          [measure::coreRunning [expr {0.0713455 * 1.08}] 125 1.0 1.0] \

@@ -4,3 +4,19 @@ set tempC [cornerTemperature]
 foreach record [readRecords [runFile noise_core.txt] {dvbe q1_branch q2_branch}] {
     dict with record { checkCore $dvbe $tempC $q1_branch $q2_branch }
 }
+
+# SHARES BY BLOCK
+# core holds the bipolars and R2, mirror the rest of kat_core
+set noise [measure::noiseShares [runFile noise_sources.txt] {
+    core    {*.xref.xcore.xq* *.xref.xcore.xr2*}
+    mirror  {*.xref.xcore.*}
+    amp     {*.xref.xamp.*}
+    ladder  {*.xref.xladder.*}
+    startup {*.xref.xstart.*}
+    buffer  {*.xbuffer.*}
+    other   {*}
+}]
+measure::figure vn_uvrms [expr {1e6 * [dict get $noise total]}]
+dict for {group share} [dict get $noise shares] {
+    measure::figure share_${group}_pct $share
+}

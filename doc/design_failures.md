@@ -41,3 +41,17 @@ Fix: the code is rounded to an integer before it names a figure.
 
 With selft=0 and KLU, some codes still took minutes: single 5 C steps failed Newton and went through gmin stepping, source stepping and a transient operating point, and once ended on NaN branch currents (code 6). Raising itl1 and itl2 to 500 only made each failed step slower. The idle ends of the R1a and R1b strings below the active tap carry no current and are held only through off switches, which leaves the matrix nearly singular ("singular matrix" on nodes of those strings). Separately, the default reltol of 1e-3 let the solution step by 0.2 mV between neighbouring temperatures.
 Fix: the sweep deck sets rshunt=1e12 (under 1 pA at any node) and reltol=1e-5. Code 13 then takes 1,068 Newton iterations and 16 s for the whole sweep, against 3 min before, and its second differences are smooth to 1 uV.
+
+## Device vectors lost at a reset
+
+The sweep saved the mirror branch currents once, before its loop over codes. `reset` drops the save list, so each code's q1_branch and q2_branch held one stale value at every temperature, and the ratio half of the core-running check compared two constants.
+Fix: the save list follows every reset, and the sweep's post script fails when a branch current holds one value over the whole sweep.
+
+## No operating point for AC and noise at slow and fast
+
+At tt, the stability, psrr and noise benches find their operating points by gmin or source stepping. At slow (-40 C) and at fast (125 C) every method fails, also with rshunt, and with the buffer, the decoder or the start-up removed. ngspice's transient fallback reaches the right voltages, but it leaves each bipolar's capacitor companion conductance in the small-signal model (gpi 1.3e-6 S against 2.85e-8 S from a DC solution), which moved PSRR by 1 to 2 dB and the noise by 10 %. The benches therefore switch that fallback off and fail at slow and fast instead of printing a wrong figure.
+Fix planned: an operating point from a ramped power-up transient, written with wrnodev and read back as .nodeset in a second pass. A one-off run of the noise bench done that way at slow converged in 17 Newton iterations and gave 188.9 uVrms. Until then the rows stay in signoff/pending.
+
+## Steps of 25 mV in the slow sweep
+
+At slow, eleven of the sixteen codes step by up to 25 mV between neighbouring temperatures, with dVBE stepping by up to 2 mV while both branch currents stay equal, so the line deviation reads 27 mV. Codes 0, 7 and 13 to 15 are smooth, and every code is smooth at tt. The pattern repeats about every 20 C and looks like Newton stopping on neighbouring solutions of a badly conditioned loop (the amplifier's compensation node shows up as singular during stepping), but the cause has not been found. It stays in signoff/pending.
