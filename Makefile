@@ -33,6 +33,7 @@ unit:
 	tclsh tests/run.tcl
 
 signoff: netlists
+	@echo "open items (signoff/pending):"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

@@ -23,7 +23,9 @@ Xdut vdda vddd 0 code3 code2 code1 code0 rstn vout katslope
 Cload vout 0 10p
 Rload vout 0 50k
 
-.options method=gear reltol=1e-4
+* With the default trtol of 7 the slow corner at -40 C stopped on a timestep
+* too small in Q1 a few us into the ramp; a tighter truncation limit runs it.
+.options method=gear reltol=1e-4 trtol=1
 .control
 save v(vout) v(xdut.xloops.va) v(xdut.xloops.xref.xcore.e2) @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
 tran 100n 120u uic

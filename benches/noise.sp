@@ -28,7 +28,7 @@ Rload vout 0 50k
 * that Newton, gmin or source stepping cannot reach ends the run. keepopinfo
 * keeps the operating point for the core check. KLU breaks .noise, so the
 * default solver stays.
-.option keepopinfo rshunt=1e12
+.option keepopinfo
 
 .control
 set strict_errorhandling

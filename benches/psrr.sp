@@ -32,7 +32,7 @@ Rload vout 0 50k
 * uses, so optran below switches it off, and an operating point that Newton,
 * gmin or source stepping cannot reach ends the run. keepopinfo keeps each
 * operating point for the core check.
-.option klu keepopinfo rshunt=1e12
+.option klu keepopinfo
 .csparam logic_high = {vddd}
 
 .control

@@ -45,7 +45,7 @@ Ibuffer_inject 0 buffer_node dc 0 ac 0
 * uses, so optran below switches it off, and an operating point that Newton,
 * gmin or source stepping cannot reach ends the run. keepopinfo keeps each
 * operating point for the core check.
-.option klu keepopinfo rshunt=1e12
+.option klu keepopinfo
 .csparam logic_high = {vddd}
 
 .control

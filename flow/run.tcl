@@ -31,7 +31,13 @@ if {![file exists $drc]} { fail "no $drc" }
 if {[info exists ::env(SIGNOFF_NETLIST)] && $::env(SIGNOFF_NETLIST) ne ""} {
     set want "VDDD VSS RST_N CODE\[3\] CODE\[2\] CODE\[1\] CODE\[0\]"
     for {set i 15} {$i >= 0} {incr i -1} { append want " SEL\[$i\]" }
-    set text [string map {"\n+" " "} [slurp $::env(SIGNOFF_NETLIST)]]
+    # signoff may hand over a file that only includes the netlist
+    set text [slurp $::env(SIGNOFF_NETLIST)]
+    foreach {line path} [regexp -all -inline -line {^\.include\s+"?([^"\s]+)"?\s*$} $text] {
+        if {![file isfile $path]} { fail "$::env(SIGNOFF_NETLIST) includes $path, which does not exist" }
+        append text \n [slurp $path]
+    }
+    set text [string map {"\n+" " "} $text]
     if {![regexp -nocase -line {^\.subckt\s+kat_decode\s+(.*)$} $text -> ports]} { fail "no kat_decode in $::env(SIGNOFF_NETLIST)" }
     if {[string toupper [join $ports]] ne $want} { fail "kat_decode in $::env(SIGNOFF_NETLIST) has ports '$ports', not '$want'" }
 }
