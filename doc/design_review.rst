@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of katslope was read against the specification before any circuit was drawn, by reviewers who had no part in it, and the plan was then changed. A second reading of the plan added one case on how the mismatch rows are judged. The table keeps each failing case, the fix, and the test or run that covers it, with its result where it has run. Every result is from the schematic. A run is named by its bench and corner (``signoff sim signoff/katslope.toml BENCH --corner CORNER``) or by its make target.
+The plan of katslope was read against the specification before any circuit was drawn, by reviewers who had no part in it, and the plan was then changed. A second reading of the plan added one case on how the mismatch rows are judged. The table keeps each failing case, the fix, and the test or run that covers it, with its result where it has run. Every result is from the schematic. A figure comes from the CI run of ``make test`` on this version unless it says otherwise; the others come from ``signoff sim signoff/katslope.toml BENCH --corner CORNER`` or from the make target named.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan of katslope was read against the specification before any circuit was d
      - One npn13G2 at Q1 and eight at Q2: the kit draws one 10 % area sigma per instance, so the bipolars alone move VOUT by about 119 mV at 3 sigma at code 15.
      - serious
      - Q1 nine units and Q2 72 units, each a separate instance.
-     - core_mismatch bench (30 samples, 27 C), sigma of VBE1 - VBE2: RESULT_CORE_MISMATCH. op bench rows vout27_low and vout27_high: RESULT_OP_ROWS.
+     - core_mismatch bench (30 samples, 27 C), sigma of VBE1 - VBE2: 1.018 mV over 30 samples at tt, over the 1.0 mV budget and listed in signoff/pending (the bipolars alone give 0.933 mV). op bench rows vout27_low and vout27_high: 0.947 V and 1.049 V at tt, 30 samples, met.
    * - 2
      - First-order alpha and beta leave slopes up to 0.2 mV/C off, because of the card's TNF and the resistor setting the current.
      - serious
      - Taps fitted from VBE(T) and dVBE(T) of the core branch with the chosen resistor, rounded to whole units, corrected once from a whole-circuit sweep.
-     - tests/taps.test (known alpha and beta, rounding, garbled input): passes in ``make unit``. sweep at tt: slope_err_mv_per_c RESULT_SLOPE_TT.
+     - tests/taps.test (known alpha and beta, rounding, garbled input): passes in ``make unit``. sweep at tt: slope_err_mv_per_c 0.0031 mV/C at tt, 0.011 mV/C at fast and 0.036 mV/C at slow.
    * - 3
      - A check of the bipolar current within 50 % of nominal rejects a working core at slow, -40 C and at fast, 125 C.
      - serious
@@ -31,39 +31,39 @@ The plan of katslope was read against the specification before any circuit was d
      - A second state with current in R1a and R1b but none in the bipolars survives a start-up that senses VG or the mirror current.
      - serious
      - kat_startup senses a unit npn13G2 on VA and kicks VG until Q1 runs, and draws under 10 nA afterwards.
-     - startup bench (codes 0 and 15): RESULT_STARTUP. startup_state bench from VA = VB = 0.62 V with 30 samples: RESULT_STARTUP_STATE. brownout bench: RESULT_BROWNOUT.
+     - startup bench (codes 0 and 15): at most 8.2 us at tt, 9.4 us at slow and 6.8 us at fast, each at -40, 27 and 125 C, met. startup_state bench from VA = VB = 0.62 V with 30 samples: 7.0 to 7.3 us at tt and 7.8 to 8.2 us at slow over the 30 samples, met. brownout bench: 6.0 us at tt and 4.0 us at slow, met.
    * - 5
      - A buffer input range of 0.85 to 1.20 V leaves 4 mV at code 15 and 125 C, and nothing at 2 sigma.
      - serious
      - Buffer input range 0.75 to 1.32 V with a PMOS input pair.
-     - buffer bench over 0.75 to 1.32 V at slow, -40 C and at fast, 125 C, 3.0 V: RESULT_BUFFER.
+     - buffer bench over 0.75 to 1.32 V at slow, -40 C and at fast, 125 C, 3.0 V: 0.0016 % at slow and 0.011 % at fast, met.
    * - 6
      - slope_error had no budget; the hbt and res crossings move code 0 by up to -0.052 mV/C, and the locked corners never show it.
      - serious
      - Slope-error budget added; M1, M3 and M5 cascoded; crossings run once outside CI.
-     - sweep at tt: RESULT_SLOPE_TT. The crossing runs are not built yet and are listed in signoff/pending.
+     - sweep at tt: 0.0031 mV/C at tt, 0.011 mV/C at fast and 0.036 mV/C at slow. The crossing runs are not built yet and are listed in signoff/pending.
    * - 7
      - R2 drawn apart from the ladder unit breaks the cancellation of the kit's mismatch mean and of rppd's end-resistance coefficient.
      - minor
      - R1, R2 and R3 built from one unit, R2 twenty units.
-     - sweep at tt, code 15: slope RESULT_SLOPE15. op bench, sample mean against the nominal run: RESULT_OP_MEAN.
+     - sweep at tt, code 15: slope 2.000 mV/C at tt, code 15 (0.0002 mV/C off). op bench, sample mean against the nominal run: at code 15 the sample mean is 0.9982 V against 0.9979 V in the nominal run.
    * - 8
      - The amplifier bias falls to 0.37 of its code-0 value at code 15, slow, and its noise then breaks the noise budget.
      - minor
      - At least 2 uA per amplifier input device at code 15, slow, -40 C; CF about 12 pF.
-     - noise bench with each source's share: RESULT_NOISE. startup bench at slow, -40 C, code 15: RESULT_STARTUP_SLOW.
+     - noise bench with each source's share: 219.9 uVrms at tt on the previous taps (amplifier 52 %, mirror 31 %, bipolars and R2 11 %, buffer 5 %, ladder 1 %); not measured at slow, where the row is, and listed in signoff/pending. startup bench at slow, -40 C, code 15: 9.4 us at slow, the later of codes 0 and 15.
    * - 9
      - The line-deviation shares were added as root-sum-square although they are fixed curve shapes.
      - minor
      - Shares added linearly to 1.0 mV; the resistor type chosen by a bench.
-     - resistor-choice bench at codes 7 and 8: RESULT_CHOICE. sweep at tt, line_dev_mv: RESULT_LINE_TT.
+     - resistor-choice bench at codes 7 and 8: rsil 0.41 and 0.51 mV, rppd 0.69 and 0.78 mV, rhigh 1.32 and 1.40 mV; rppd kept for noise and area, listed in signoff/pending. sweep at tt, line_dev_mv: 0.726 mV at tt and 0.756 mV at fast; 27.2 mV at slow from steps in the sweep, listed in signoff/pending.
    * - 10
      - With VDDD absent or late, the symmetric level shifters keep a random pattern, so VTAP floats or R3 taps are shorted.
      - minor
      - Every shifter wakes in a fixed state with VDDD absent, bit 0 high, so the ladder sits at code 0.
-     - lvlshift bench, wake_ok at tt: 1. vddd_late bench (VDDD at 0 for 100 us): RESULT_VDDD_LATE.
+     - lvlshift bench, wake_ok at tt: 1. vddd_late bench (VDDD at 0 for 100 us): one SW line high and VOUT within 0.001 % of its code-0 value at tt, met; the planted fault tests/faults/shift0_no_wake.patch is caught by this row.
    * - 11
      - The rows vout27_low and vout27_high take the extreme over the codes before the statistics. A 2.5 mV sigma error in dVBE gives code 15 a 3-sigma range of 0.892 to 1.108 V, yet the minimum over codes has a mean - 3 sigma of 0.907 V and passes.
      - serious
      - The op bench prints VOUT for every code, and the rows vout27_code0 to vout27_code15 hold each code's own mean - 3 sigma and mean + 3 sigma to 0.9 V and 1.1 V.
-     - op bench at tt with 30 samples: RESULT_PER_CODE.
+     - op bench at tt with 30 samples: every code within 0.944 to 1.055 V, code 15 worst low (0.944 V), met.

@@ -41,7 +41,47 @@ Every resistor is a whole number of one rppd unit, so only ratios of identical u
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic netlists (no layout is drawn yet) and was made by the CI run of `make test` on a fresh clone of this version (`signoff run signoff/katslope.toml`, 8 cores, wall time 943 s). Rows marked open are listed, with their reasons, in signoff/pending.
+
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| monotonic steps (sweep) | 15 | 15 | | | met |
+| slope error (sweep) | 0.05 mV/C | 0.0031 | 0.036 | 0.011 | met |
+| line deviation, codes 7 and 8 (sweep) | 4 mV (stretch 1.5) | 0.726 | 27.2 | 0.756 | open at slow |
+| adjacent step over mean step (sweep) | 0.5 to 1.5 | 0.969 to 1.040 | 0.703 to 1.305 | 0.968 to 1.044 | met |
+| VOUT at 27 C, lowest code, mean - 3 sigma (op, 30 samples) | 0.9 V | 0.947 | | | met |
+| VOUT at 27 C, highest code, mean + 3 sigma (op, 30 samples) | 1.1 V | 1.049 | | | met |
+| VOUT at 27 C, each code, mean -/+ 3 sigma (op, 30 samples) | 0.9 to 1.1 V | 0.944 to 1.055 | | | met |
+| supply current, worst code (op) | 160 uA | 117.7 | | | met |
+| phase margin, core loop (stability) | 50 deg | not measured (113.2 on the previous taps) | not measured | not measured | open |
+| phase margin, buffer loop (stability) | 50 deg | not measured (80.7 on the previous taps) | not measured | not measured | open |
+| start-up settling after a 10 us ramp, -40/27/125 C (startup) | 20 us | 8.2 | 9.4 | 6.8 | met |
+| output noise, code 15, 1 Hz to 1 MHz (noise) | 250 uVrms at slow | 219.9 (earlier run) | not measured | | open |
+| PSRR at 1 kHz, worst code (psrr) | 45 dB, stretch | 36.2 | not measured | not measured | stretch, missed |
+| model against transistors (model) | 2 mV | not built | | | open |
+| decoder bench and reset test (logic) | 0 | 0 and 0 | | | met |
+| decoder flow: violations, slack (flow) | 0, 0 ns | 0, 0.162 ns | | | met |
+
+The project's own rows, from the same run:
+
+| row | limit | figure | status |
+|---|---|---|---|
+| sigma of VBE1 - VBE2, core at 27 C, 30 samples (core_mismatch) | 1.0 mV | 1.018 mV at tt | open |
+| recovery from VA = VB = 0.62 V, 30 samples (startup_state) | 20 us | 7.3 us at tt, 8.2 us at slow | met |
+| recovery after VDDA 3.0 to 1.0 to 3.0 V (brownout) | 20 us | 6.0 us at tt, 4.0 us at slow | met |
+| VDDD held at 0 for 100 us (vddd_late) | one SW line high, VOUT within 1 % | 1 line, 0 % at tt | met |
+| buffer gain error over 0.75 to 1.32 V at 3.0 V (buffer) | 0.1 % | 0.0016 % at slow, 0.011 % at fast | met |
+| level-shifter wake state and delay (lvlshift) | wake 1, 10 ns | 1, 2.85 ns worst | met |
+| resistor models keep TC and noise (resistors) | see signoff/katslope.toml | met at tt | met |
+
+The typical sweep of every code (doc/vout_vs_temperature.png, drawn by `make` from the sweep at tt):
+
+![VOUT against temperature, codes 0 to 15, typical, schematic](doc/vout_vs_temperature.png)
+
+In the CI run the stability bench solved codes 0 to 13 at tt and stopped at the operating point of code 14, so it printed no margin. The margins in parentheses and the noise at tt come from `signoff sim` runs of the same benches on the ladder taps before the last `make taps` (schematic, tt), and are not figures of this version.
+
+Budget notes. The amplifier draws about 39 uA against its 15 uA share and the buffer 27 uA against 25 uA, while the whole circuit stays at 117.7 uA against the 160 uA limit. At slow and fast the AC and noise benches find no operating point yet, so those corners are open, and the slow sweep steps between neighbouring solutions; doc/design_failures.md has both.
+
 
 ## Using the repository
 
@@ -54,7 +94,7 @@ The leaf cells are xschem schematics in xschem/ (kat_ladder.sch is typed out by 
 | `make taps` | redesigns the ladder taps from two whole-circuit sweeps at typical |
 | `make resistors`, `make choice` | the resistor benches of doc/port_notes.md |
 
-`make test` is the test command, and .ci/run installs what the build needs from Debian (tcl, tcllib, gnuplot-nox) and calls it.
+`make test` is the test command. A whole run takes about 16 minutes on 8 cores (943 s in the run above), and .ci/run installs what the build needs from Debian (tcl, tcllib, gnuplot-nox) and calls it.
 
 ## Sign-off
 

@@ -55,3 +55,7 @@ Fix planned: an operating point from a ramped power-up transient, written with w
 ## Steps of 25 mV in the slow sweep
 
 At slow, eleven of the sixteen codes step by up to 25 mV between neighbouring temperatures, with dVBE stepping by up to 2 mV while both branch currents stay equal, so the line deviation reads 27 mV. Codes 0, 7 and 13 to 15 are smooth, and every code is smooth at tt. The pattern repeats about every 20 C and looks like Newton stopping on neighbouring solutions of a badly conditioned loop (the amplifier's compensation node shows up as singular during stepping), but the cause has not been found. It stays in signoff/pending.
+
+## Stability bench stops at code 14
+
+After the last `make taps`, the stability bench at tt solved the operating points of codes 0 to 13 (four AC runs each) and stopped at code 14, where Newton, gmin and source stepping all failed. On the taps before, all sixteen codes ran (113.2 deg core, 80.7 deg buffer). The same change as for slow and fast is planned (an operating point from a power-up transient read back as nodesets). Until then the phase-margin rows stay in signoff/pending.
