@@ -41,7 +41,7 @@ Every resistor is a whole number of one rppd unit, so only ratios of identical u
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet) and was made by the CI run of `make test` on a fresh clone of this version (`signoff run signoff/katslope.toml`, 8 cores, wall time 943 s). Rows marked open are listed, with their reasons, in signoff/pending.
+Every figure below is from the schematic netlists (no layout is drawn yet) and was made by the CI run of `make test` on a fresh clone of this version (`signoff run signoff/katslope.toml`, 8 cores, wall time 886 s). Rows marked open are listed, with their reasons, in signoff/pending.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -94,7 +94,7 @@ The leaf cells are xschem schematics in xschem/ (kat_ladder.sch is typed out by 
 | `make taps` | redesigns the ladder taps from two whole-circuit sweeps at typical |
 | `make resistors`, `make choice` | the resistor benches of doc/port_notes.md |
 
-`make test` is the test command. A whole run takes about 16 minutes on 8 cores (943 s in the run above), and .ci/run installs what the build needs from Debian (tcl, tcllib, gnuplot-nox) and calls it.
+`make test` is the test command. A whole run takes about 16 minutes on 8 cores (886 s in the run above), and .ci/run installs what the build needs from Debian (tcl, tcllib, gnuplot-nox) and calls it.
 
 ## Sign-off
 
