@@ -59,3 +59,33 @@ At slow, eleven of the sixteen codes step by up to 25 mV between neighbouring te
 ## Stability bench stops at code 14
 
 After the last `make taps`, the stability bench at tt solved the operating points of codes 0 to 13 (four AC runs each) and stopped at code 14, where Newton, gmin and source stepping all failed. On the taps before, all sixteen codes ran (113.2 deg core, 80.7 deg buffer). The same change as for slow and fast is planned (an operating point from a power-up transient read back as nodesets). Until then the phase-margin rows stay in signoff/pending.
+
+## rshunt in the AC benches
+
+rshunt=1e12, which mended the sweep, was added to the stability, psrr and noise decks to help their operating points at slow and fast. It did not help there, and at tt it made the psrr and stability operating points fail as well.
+Fix: removed from those decks; only the sweep keeps it.
+
+## Noise bench without an AC source
+
+The first noise deck named VDDA's source as the noise input, but that source had no AC value, so .noise stopped ("has no AC value"), and its save list also hid onoise_total.
+Fix: `ac 1` on the supply source and no save list in the noise deck.
+
+## Initial conditions that ngspice dropped
+
+The first start-up-state bench set VA = VB = 0.62 V with .ic. The operating point that holds those values does not converge, and ngspice then drops the .ic silently, so the bench started from the normal state.
+Fix: two hv NMOS clamps hold VA and VB at 0.62 V until 30 us and then open in 1 us. A tighter trtol (1) stops some samples from ending on a timestep too small in Q1.
+
+## Operating points by the transient fallback in short benches
+
+The core-mismatch bench took its dVBE from `op`, which under mismatch fell back to a transient operating point that took minutes, was off by up to 0.35 mV and failed outright in one sample. The buffer-only bench's DC sweep did the same at every point at slow.
+Fix: the core-mismatch bench reads dVBE at the end of a 40 us supply-ramp transient, and the buffer bench steps INP in 50 mV holds in a transient.
+
+## Start-up timestep at slow, -40 C
+
+After the final taps, the start-up and brown-out benches at slow, -40 C stopped at 3.3 us on a timestep too small in Q1.
+Fix: trtol=1, as in the start-up-state bench.
+
+## Decoder netlist at corners of another supply
+
+Rows run across corners with different supplies stopped with "no file build/xschem/kat_decode.spice", and the flow bench found no kat_decode in the file that signoff handed it, which only includes the netlist.
+Fix: the kat_decode cell names build/kat_decode.spice as its schematic too, and flow/run.tcl follows .include lines before it checks the ports.
