@@ -7,11 +7,13 @@ export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+KLAYOUT_PYTHON ?= /opt/eda/bin/python3
+export KLAYOUT_PYTHON
 CELLS := $(basename $(notdir $(wildcard xschem/kat_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test unit signoff sweep-plot taps resistors choice clean
+.PHONY: all netlists test unit signoff rules sweep-plot taps resistors choice clean
 
 all: netlists sweep-plot
 
@@ -37,6 +39,17 @@ signoff: netlists
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
+	done
+
+# LAYOUT RULES
+# Each GDS is measured in its top cell of the same name. The glob is taken
+# when the recipe runs, so layouts written earlier in the same make count.
+rules:
+	@set -- build/layout/*.gds; \
+	if [ ! -e "$$1" ]; then echo "rules: no layout in build/layout"; exit 1; fi; \
+	for gds in "$$@"; do \
+	    echo "rules $$gds"; \
+	    $(KLAYOUT_PYTHON) layout/rules.py "$$gds" "$$(basename "$$gds" .gds)" || exit 1; \
 	done
 
 # TYPICAL SWEEP WITH A PLOT

@@ -93,6 +93,7 @@ The leaf cells are xschem schematics in xschem/ (kat_ladder.sch is typed out by 
 | `make test` | the CI entry: netlists and decoder from source, the project's own tests (`tclsh tests/run.tcl`), then `signoff run` on every configuration in signoff/ |
 | `make taps` | redesigns the ladder taps from two whole-circuit sweeps at typical |
 | `make resistors`, `make choice` | the resistor benches of doc/port_notes.md |
+| `make rules` | measures latch-up rule LU.b and the wide-line spacing rules on every build/layout/*.gds with layout/rules.py, in the top cell named after the file |
 
 `make test` is the test command. A whole run takes about 16 minutes on 8 cores (886 s in the run above), and .ci/run installs what the build needs from Debian (tcl, tcllib, gnuplot-nox) and calls it.
 
