@@ -13,7 +13,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/kat_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test unit signoff rules sweep-plot taps resistors choice clean
+.PHONY: all netlists test unit signoff rules sweep-plot taps resistors choice crossings clean
 
 all: netlists sweep-plot
 
@@ -66,6 +66,11 @@ resistors:
 
 choice: netlists
 	tclsh scripts/choice.tcl build/choice
+
+# Crossings of the locked corners, outside CI; doc/crossings.md holds what they gave.
+crossings: netlists
+	signoff sim signoff/crossings/katslope.toml startup lvlshift buffer core_mismatch stability --corner slow,fast_low --samples 0
+	signoff sim signoff/crossings/katslope.toml sweep --corner fast_low,hbt_wcs_res_bcs,hbt_bcs_res_wcs --samples 0
 
 clean:
 	rm -rf build

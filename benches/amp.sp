@@ -16,6 +16,8 @@ CBRK inn inj 1
 VINJ inj 0 dc 0 ac 1
 
 .control
+* no transient fallback for the operating point
+optran 1 1 1 0 1u 0
 op
 let offset_uv = abs(v(out) - v(inp))*1e6
 let idd_ua = -i(vdd)*1e6

@@ -23,6 +23,8 @@ VSNS mid inn dc 0
 IINJ 0 mid dc 0 ac 0
 
 .control
+* no transient fallback for the operating point
+optran 1 1 1 0 1u 0
 let pm_list = vector(3)
 let ugf_list = vector(3)
 compose levels values 0.75 1.32 1.0

@@ -21,6 +21,8 @@ CL3 out3 0 50f
 CL4 out4 0 50f
 
 .control
+* no transient fallback for the operating point
+optran 1 1 1 0 1u 0
 * STATIC CURRENT
 op
 let i1 = abs(i(VA1)) * 1e9

@@ -9,31 +9,33 @@ Vvddd vddd_source 0 {vddd}
 Rvddd vddd_source vddd 1
 
 * CODE PINS
-Vcode code_source 0 {vddd}
-Rcode3 code_source code3 1k
-Rcode2 code_source code2 1k
-Rcode1 code_source code1 1k
-Rcode0 code_source code0 1k
-Rrstn code_source rstn 1k
+* benches/twopass.tcl runs code 15 and includes the nodesets of its power-up.
+Vcode3 code3_source 0 {vddd*floor(code/8)}
+Vcode2 code2_source 0 {vddd*(floor(code/4)-2*floor(code/8))}
+Vcode1 code1_source 0 {vddd*(floor(code/2)-2*floor(code/4))}
+Vcode0 code0_source 0 {vddd*(code-2*floor(code/2))}
+Vrstn rstn_source 0 {vddd}
+Rcode3 code3_source code3 1k
+Rcode2 code2_source code2 1k
+Rcode1 code1_source code1 1k
+Rcode0 code0_source code0 1k
+Rrstn rstn_source rstn 1k
 
 * DEVICE AND LOAD
-Xdut vdda vddd 0 code3 code2 code1 code0 rstn vout katslope
+Xdut vdda vddd 0 code3 code2 code1 code0 rstn vout vg vg vout katslope_loops
 Cload vout 0 10p
 Rload vout 0 50k
 
 * OPERATING POINT
-* ngspice's transient fallback leaves each bipolar's capacitor companion
-* conductance (C over the last time step) in the small-signal model that the
-* noise analysis uses, so optran below switches it off, and an operating point
-* that Newton, gmin or source stepping cannot reach ends the run. keepopinfo
-* keeps the operating point for the core check. KLU breaks .noise, so the
-* default solver stays.
+* optran switches off ngspice's transient fallback, so a point that Newton
+* cannot reach from the nodesets ends the run. keepopinfo keeps the operating
+* point for the core check. KLU breaks .noise, so the default solver stays.
 .option keepopinfo
 
 .control
 set strict_errorhandling
 optran 1 1 1 0 1u 0
-save all @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+save all @n.xdut.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xref.xcore.xmc3.nsg13_hv_pmos[ids]
 noise v(vout) vvdda dec 20 1 1meg 1
 
 * integrated noise of every source, 1 Hz to 1 MHz
@@ -43,8 +45,8 @@ print all > noise_sources.txt
 * operating point, two plots back
 setplot previous
 setplot previous
-let dvbe = v(xdut.xloops.va) - v(xdut.xloops.xref.xcore.e2)
+let dvbe = v(xdut.va) - v(xdut.xref.xcore.e2)
 echo "dvbe q1_branch q2_branch" > noise_core.txt
-echo "$&dvbe $&@n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids] $&@n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]" >> noise_core.txt
+echo "$&dvbe $&@n.xdut.xref.xcore.xmc1.nsg13_hv_pmos[ids] $&@n.xdut.xref.xcore.xmc3.nsg13_hv_pmos[ids]" >> noise_core.txt
 .endc
 .end

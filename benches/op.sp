@@ -32,6 +32,8 @@ Rload vout 0 50k
 
 .options method=gear reltol=1e-4
 .control
+* no transient fallback for the operating point
+optran 1 1 1 0 1u 0
 save v(vout) v(xdut.xloops.va) v(xdut.xloops.xref.xcore.e2) i(vvdda) i(vvddd) @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
 tran 20n 265u 0 100n
 let q1_branch = @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids]

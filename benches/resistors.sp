@@ -19,6 +19,8 @@ Rthermometer thermometer 0 1k
 
 * KLU breaks .noise, so this deck keeps the default solver.
 .control
+* no transient fallback for the operating point
+optran 1 1 1 0 1u 0
 
 * TEMPERATURE COEFFICIENTS
 * Least-squares parabola through R(T), then its first and second order

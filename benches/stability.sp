@@ -1,4 +1,4 @@
-katslope stability: loop gain of the core and the buffer by double injection, every code
+katslope stability: loop gain of the core and the buffer by double injection
 .include spice/katslope.spice
 
 * SUPPLIES
@@ -8,11 +8,11 @@ Vvddd vddd_source 0 {vddd}
 Rvddd vddd_source vddd 1
 
 * CODE PINS
-* The control section sets each bit with alter, so a new code needs no parse.
-Vcode3 code3_source 0 0
-Vcode2 code2_source 0 0
-Vcode1 code1_source 0 0
-Vcode0 code0_source 0 0
+* benches/twopass.tcl sets code and includes the nodesets of its power-up.
+Vcode3 code3_source 0 {vddd*floor(code/8)}
+Vcode2 code2_source 0 {vddd*(floor(code/4)-2*floor(code/8))}
+Vcode1 code1_source 0 {vddd*(floor(code/2)-2*floor(code/4))}
+Vcode0 code0_source 0 {vddd*(code-2*floor(code/2))}
 Vrstn rstn_source 0 {vddd}
 Rcode3 code3_source code3 1k
 Rcode2 code2_source code2 1k
@@ -39,51 +39,34 @@ Vbuffer_x buffer_x fb dc 0
 Ibuffer_inject 0 buffer_node dc 0 ac 0
 
 * OPERATING POINT
-* Every AC analysis solves its operating point from scratch. ngspice's
-* transient fallback leaves each bipolar's capacitor companion conductance (C
-* over the last time step) in the small-signal model that the AC analysis
-* uses, so optran below switches it off, and an operating point that Newton,
-* gmin or source stepping cannot reach ends the run. keepopinfo keeps each
+* Every AC analysis solves its own operating point. optran switches off
+* ngspice's transient fallback, so a point that Newton, gmin or source
+* stepping cannot reach from the nodesets ends the run. keepopinfo keeps each
 * operating point for the core check.
 .option klu keepopinfo
-.csparam logic_high = {vddd}
+.csparam code = {code}
 
 .control
 save v(core_x) v(core_node) i(vcore_x) i(vcore_y) v(buffer_x) v(buffer_node) i(vbuffer_x) i(vbuffer_y) v(xdut.va) v(xdut.xref.xcore.e2) @n.xdut.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xref.xcore.xmc3.nsg13_hv_pmos[ids]
-set appendwrite
 set strict_errorhandling
 optran 1 1 1 0 1u 0
-echo "code dvbe q1_branch q2_branch" > stability_core.txt
-let code = 0
-while code < 16
-  let level = logic_high * floor(code / 8)
-  alter vcode3 dc = $&level
-  let level = logic_high * (floor(code / 4) - 2 * floor(code / 8))
-  alter vcode2 dc = $&level
-  let level = logic_high * (floor(code / 2) - 2 * floor(code / 4))
-  alter vcode1 dc = $&level
-  let level = logic_high * (code - 2 * floor(code / 2))
-  alter vcode0 dc = $&level
+echo "code dvbe q1_branch q2_branch" > stability_core{$&code}.txt
+foreach loop core buffer
+  alter v{$loop}_inject acmag = 1
+  ac dec 20 10 100meg
+  wrdata stability_{$loop}_voltage{$&code}.txt v({$loop}_x) v({$loop}_node)
+  alter v{$loop}_inject acmag = 0
+  setplot previous
+  let dvbe = v(xdut.va) - v(xdut.xref.xcore.e2)
+  echo "$&code $&dvbe $&@n.xdut.xref.xcore.xmc1.nsg13_hv_pmos[ids] $&@n.xdut.xref.xcore.xmc3.nsg13_hv_pmos[ids]" >> stability_core{$&code}.txt
 
-  foreach loop core buffer
-    alter v{$loop}_inject acmag = 1
-    ac dec 20 10 100meg
-    wrdata stability_{$loop}_voltage.txt v({$loop}_x) v({$loop}_node)
-    alter v{$loop}_inject acmag = 0
-    setplot previous
-    let dvbe = v(xdut.va) - v(xdut.xref.xcore.e2)
-    echo "$&code $&dvbe $&@n.xdut.xref.xcore.xmc1.nsg13_hv_pmos[ids] $&@n.xdut.xref.xcore.xmc3.nsg13_hv_pmos[ids]" >> stability_core.txt
-
-    alter i{$loop}_inject acmag = 1
-    ac dec 20 10 100meg
-    wrdata stability_{$loop}_current.txt i(v{$loop}_x) i(v{$loop}_y)
-    alter i{$loop}_inject acmag = 0
-    setplot previous
-    let dvbe = v(xdut.va) - v(xdut.xref.xcore.e2)
-    echo "$&code $&dvbe $&@n.xdut.xref.xcore.xmc1.nsg13_hv_pmos[ids] $&@n.xdut.xref.xcore.xmc3.nsg13_hv_pmos[ids]" >> stability_core.txt
-  end
-  destroy all
-  let code = code + 1
+  alter i{$loop}_inject acmag = 1
+  ac dec 20 10 100meg
+  wrdata stability_{$loop}_current{$&code}.txt i(v{$loop}_x) i(v{$loop}_y)
+  alter i{$loop}_inject acmag = 0
+  setplot previous
+  let dvbe = v(xdut.va) - v(xdut.xref.xcore.e2)
+  echo "$&code $&dvbe $&@n.xdut.xref.xcore.xmc1.nsg13_hv_pmos[ids] $&@n.xdut.xref.xcore.xmc3.nsg13_hv_pmos[ids]" >> stability_core{$&code}.txt
 end
 .endc
 .end

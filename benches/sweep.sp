@@ -1,4 +1,4 @@
-katslope sweep: every code from -40 to 125 C
+katslope sweep: one code from -40 C to 125 C
 .include spice/katslope.spice
 
 * SUPPLIES
@@ -9,7 +9,8 @@ Vvddd vddd_source 0 {vddd}
 Rvddd vddd_source vddd 1
 
 * CODE PINS
-.param code=0
+* benches/twopass.tcl sets code and includes the nodesets of its power-up at
+* the corner temperature.
 Vcode3 code3_source 0 {vddd*floor(code/8)}
 Vcode2 code2_source 0 {vddd*(floor(code/4)-2*floor(code/8))}
 Vcode1 code1_source 0 {vddd*(floor(code/2)-2*floor(code/4))}
@@ -22,34 +23,41 @@ Rcode0 code0_source code0 1k
 Rrstn rstn_source rstn 1k
 
 * DEVICE AND LOAD
-Xdut vdda vddd 0 code3 code2 code1 code0 rstn vout katslope
+Xdut vdda vddd 0 code3 code2 code1 code0 rstn vout vg vg vout katslope_loops
 Cload vout 0 10p
 Rload vout 0 50k
 
 * SOLVER
-* KLU solves the 12,000-node circuit about twice as fast as the default solver.
 * rshunt ties every node to ground through 1 TOhm (under 1 pA at VA), which
-* defines the idle ends of the R1 strings below the active tap; without it
-* some 5 C steps fell back to gmin and source stepping for minutes. reltol
-* 1e-5 keeps steps of 0.2 mV out of the line fit.
-.option klu rshunt=1e12 reltol=1e-5
+* defines the idle ends of the R1 strings below the active tap. reltol 1e-5
+* keeps the steps of a looser tolerance (0.2 mV at 1e-3, 0.1 mV at 1e-4) out
+* of the line fit, and itl2 200 lets a hot step at slow converge at it. optran
+* switches off ngspice's transient fallback, so a first point that Newton, gmin
+* or source stepping cannot reach from the nodesets ends the run.
+.option klu rshunt=1e12 reltol=1e-5 itl2=200
+.csparam code = {code}
+* the 5 C grid point nearest the corner temperature, where the power-up ran
+.csparam sweep_start = {5*floor(corner_temperature/5+0.5)}
 
 .control
-let code = 0
-while code < 16
-  alterparam code = $&code
-  reset
-  * a reset drops the save list, so it follows every reset
-  save v(vout) v(xdut.xloops.va) v(xdut.xloops.vb) v(xdut.xloops.xref.xcore.e2) @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
-  * From the hot end: the operating point is found there from scratch, and the
-  * sweep follows the running core down to -40 C.
-  dc temp 125 -40 -5
-  let q1_branch = @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids]
-  let q2_branch = @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
-  let dvbe = v(xdut.xloops.va) - v(xdut.xloops.xref.xcore.e2)
-  wrdata sweep_code{$&code}.txt v(vout) v(xdut.xloops.va) dvbe q1_branch q2_branch
+set strict_errorhandling
+optran 1 1 1 0 1u 0
+* Each leg solves its first point from the nodesets and follows the running
+* core to one end by continuation. A leg that starts at its end holds one point.
+* Steps of 2.5 C, of which the post script keeps the 5 C grid: at slow, a 5 C
+* step above 100 C failed every method at some codes.
+foreach stop 125 -40
+  let step = 2.5
+  if $stop < 0
+    let step = -2.5
+  end
+  save v(vout) v(xdut.va) v(xdut.vb) v(xdut.xref.xcore.e2) @n.xdut.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+  dc temp $&sweep_start $stop $&step
+  let q1_branch = @n.xdut.xref.xcore.xmc1.nsg13_hv_pmos[ids]
+  let q2_branch = @n.xdut.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+  let dvbe = v(xdut.va) - v(xdut.xref.xcore.e2)
+  wrdata sweep_to{$stop}_code{$&code}.txt v(vout) v(xdut.va) dvbe q1_branch q2_branch
   destroy all
-  let code = code + 1
 end
 .endc
 .end

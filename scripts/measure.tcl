@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval measure {
-    namespace export readTable readSweeps readVectors readVectorSweeps \
+    namespace export readTable readSweeps readVectors readVectorSweeps joinSweeps \
         lineFit valueAt largestKink targetSlope sweepFigures settleTime followerError loopGain \
         stackRuns readLoopGain unityCrossing phaseMargin noiseShares idealDvbe coreRunning cardNf figure
 
@@ -415,6 +415,49 @@ proc measure::largestKink {x y} {
         }
     }
     return $largest
+}
+
+# Two sweeps of {scale vector ...} that leave one start point in opposite directions, as
+# one sweep with a rising scale. Both solved the start point on their own, so their first
+# vectors must agree there within tolerance, or the circuit sat in two states.
+proc measure::joinSweeps {first second tolerance} {
+    if {[llength $first] != [llength $second] || [llength $first] < 2} {
+        error "the sweeps hold [llength $first] and [llength $second] vectors"
+    }
+    foreach sweep [list $first $second] name {first second} {
+        set length [llength [lindex $sweep 0]]
+        foreach vector $sweep {
+            if {[llength $vector] != $length} { error "$name sweep: vectors of unequal length" }
+        }
+        checkList [lindex $sweep 0] "$name sweep scale" 1
+    }
+    if {[lindex $first 0 0] != [lindex $second 0 0]} {
+        error "the sweeps start at [lindex $first 0 0] and [lindex $second 0 0]"
+    }
+    set difference [expr {abs([lindex $first 1 0] - [lindex $second 1 0])}]
+    if {$difference > $tolerance} {
+        error "the sweeps disagree by $difference at their start point [lindex $first 0 0]"
+    }
+    set directions {}
+    foreach sweep [list $first $second] {
+        set scale [lindex $sweep 0]
+        lappend directions [expr {[llength $scale] < 2 ? 0 : ([lindex $scale 1] > [lindex $scale 0] ? 1 : -1)}]
+    }
+    lassign $directions firstDirection secondDirection
+    if {$firstDirection != 0 && $firstDirection == $secondDirection} {
+        error "both sweeps leave their start point in the same direction"
+    }
+    if {$firstDirection > 0 || $secondDirection < 0} {
+        lassign [list $second $first] falling rising
+    } else {
+        lassign [list $first $second] falling rising
+    }
+    set joined {}
+    foreach down $falling up $rising {
+        lappend joined [concat [lreverse [lrange $down 1 end]] $up]
+    }
+    checkIncreasing [lindex $joined 0] "joined scale"
+    return $joined
 }
 
 # SWEEP FIGURES

@@ -738,5 +738,47 @@ test figure-2 {NaN figure fails} -body {
     measure::figure pm_core_deg NaN
 } -returnCodes error -match glob -result {pm_core_deg: 'NaN' is not a finite number}
 
+# JOINED SWEEPS
+
+test joinSweeps-1 {a rising and a falling leg from 25 C join into one rising sweep} -body {
+    measure::joinSweeps {{25 30 35} {1.00 1.01 1.02}} {{25 20 15} {1.00 0.99 0.98}} 1e-6
+} -result {{15 20 25 30 35} {0.98 0.99 1.00 1.01 1.02}}
+
+test joinSweeps-2 {the legs in the other order give the same sweep} -body {
+    measure::joinSweeps {{25 20 15} {1.00 0.99 0.98}} {{25 30 35} {1.00 1.01 1.02}} 1e-6
+} -result {{15 20 25 30 35} {0.98 0.99 1.00 1.01 1.02}}
+
+test joinSweeps-3 {a leg of one point at the cold end} -body {
+    measure::joinSweeps {{-40 -35 -30} {0.9 0.91 0.92}} {{-40} {0.9}} 1e-6
+} -result {{-40 -35 -30} {0.9 0.91 0.92}}
+
+test joinSweeps-4 {a leg of one point at the hot end} -body {
+    measure::joinSweeps {{125} {1.1}} {{125 120 115} {1.1 1.09 1.08}} 1e-6
+} -result {{115 120 125} {1.08 1.09 1.1}}
+
+test joinSweeps-5 {every vector follows the scale} -body {
+    lindex [measure::joinSweeps {{25 30} {1.0 1.1} {5 6}} {{25 20} {1.0 0.9} {5 4}} 1e-6] 2
+} -result {4 5 6}
+
+test joinSweeps-6 {two states at the start point fail} -body {
+    measure::joinSweeps {{25 30} {1.000 1.01}} {{25 20} {1.002 0.99}} 1e-3
+} -returnCodes error -match glob -result {the sweeps disagree by 0.002* at their start point 25}
+
+test joinSweeps-7 {legs from different start points fail} -body {
+    measure::joinSweeps {{25 30} {1.0 1.01}} {{30 25} {1.0 0.99}} 1e-3
+} -returnCodes error -result {the sweeps start at 25 and 30}
+
+test joinSweeps-8 {two rising legs fail} -body {
+    measure::joinSweeps {{25 30} {1.0 1.01}} {{25 35} {1.0 1.02}} 1e-3
+} -returnCodes error -result {both sweeps leave their start point in the same direction}
+
+test joinSweeps-9 {a vector shorter than its scale fails} -body {
+    measure::joinSweeps {{25 30} {1.0}} {{25 20} {1.0 0.99}} 1e-3
+} -returnCodes error -result {first sweep: vectors of unequal length}
+
+test joinSweeps-10 {a scale with a word in it fails} -body {
+    measure::joinSweeps {{25 x} {1.0 1.01}} {{25 20} {1.0 0.99}} 1e-3
+} -returnCodes error -match glob -result {*not a finite number}
+
 cleanupTests
 file delete -force $scratch

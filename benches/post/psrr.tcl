@@ -1,12 +1,15 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set tempC [cornerTemperature]
-set records [readRecords [runFile psrr_codes.txt] {code psrr_db dvbe q1_branch q2_branch}]
-if {[llength $records] != 16} { error "psrr_codes.txt holds [llength $records] codes, not 16" }
 set rejections {}
-foreach record $records {
+for {set expected 0} {$expected < 16} {incr expected} {
+    set records [readRecords [runFile psrr_code$expected.txt] {code psrr_db dvbe q1_branch q2_branch}]
+    if {[llength $records] != 1} { error "psrr_code$expected.txt holds [llength $records] runs, not 1" }
+    set record [lindex $records 0]
     dict with record {
+        if {$code != $expected} { error "psrr_code$expected.txt holds code $code" }
         checkCore $dvbe $tempC $q1_branch $q2_branch
+        measure::figure psrr_code$code $psrr_db
         lappend rejections $psrr_db
     }
 }

@@ -1,9 +1,31 @@
 source [file join [file dirname [info script]] common.tcl]
 
+# JOIN THE LEGS
+# Each code was swept in 2.5 C steps from the grid point nearest the corner
+# temperature up to 125 C and down to -40 C. The joined sweep, on the 5 C grid
+# of the figures, is written as sweep_codeN.txt in wrdata's columns, for the tap
+# design and the plot.
+set types {real real real real real}
 set temperatures {}
 set voutByCode {}
 for {set code 0} {$code < 16} {incr code} {
-    lassign [measure::readVectors [runFile sweep_code$code.txt] {real real real real real}] scale vout va dvbe q1 q2
+    set up [measure::readVectors [runFile sweep_to125_code$code.txt] $types]
+    set down [measure::readVectors [runFile sweep_to-40_code$code.txt] $types]
+    set points {}
+    foreach point [measure::transpose [measure::joinSweeps $up $down 1e-4]] {
+        set steps [expr {([lindex $point 0] + 40.0) / 5.0}]
+        if {abs($steps - round($steps)) < 1e-6} { lappend points $point }
+    }
+    set sweep [measure::transpose $points]
+    lassign $sweep scale vout va dvbe q1 q2
+    set channel [open [runFile sweep_code$code.txt] w]
+    foreach point $points {
+        set row {}
+        foreach value [lrange $point 1 end] { append row [format " %.10e %.10e" [lindex $point 0] $value] }
+        puts $channel $row
+    }
+    close $channel
+
     if {$code == 0} {
         set temperatures $scale
     } elseif {$scale ne $temperatures} {
@@ -25,10 +47,17 @@ if {$coldest != -40 || $hottest != 125} {
     error "sweep covers $coldest to $hottest C, not -40 to 125 C"
 }
 set figures [measure::sweepFigures $temperatures $voutByCode]
+set kinks {}
 for {set code 0} {$code < 16} {incr code} {
     measure::figure slope_code$code [lindex [dict get $figures slopes] $code]
     measure::figure line_dev_code$code [lindex [dict get $figures deviations] $code]
+    lappend kinks [expr {1e3 * [measure::largestKink $temperatures [lindex $voutByCode $code]]}]
 }
+
+# WORST OVER EVERY CODE
+# A sweep that steps between neighbouring solutions shows in the second difference first.
+measure::figure line_dev_all_mv [tcl::mathfunc::max {*}[dict get $figures deviations]]
+measure::figure kink_mv [tcl::mathfunc::max {*}$kinks]
 foreach name {slope_err_mv_per_c monotonic_steps step_ratio_min step_ratio_max line_dev_mv} {
     measure::figure $name [dict get $figures $name]
 }

@@ -29,8 +29,8 @@ Fix: the npn13G2 instances carry selft=0. Each unit dissipates under 1 uW, so it
 
 ## .nodeset with KLU
 
-Nodesets on the core and amplifier nodes were tried to let Newton converge directly. With KLU, ngspice cannot add the matrix elements that a nodeset needs and stops with "out of memory". Without KLU, Newton still failed with the nodesets.
-Fix: no nodesets. See the item above.
+Nodesets on the core and amplifier nodes were tried to let Newton converge directly. With KLU, ngspice stopped with "out of memory" after "KLU mode cannot create a new element". ngspice's KLU mode can clamp a nodeset only on a node whose diagonal entry already exists, and two kinds of node have none: the thermal nodes of npn13G2 and rppd with self-heating off, and every net that only resistor terminals touch (the R1, R2 and R3 strings between taps). Without KLU the nodesets were accepted, but Newton still failed with nodesets on the core and amplifier alone.
+Fix: see "No operating point for AC and noise at slow and fast". The nodesets now come from a settled power-up transient and sit only on nets that a transistor, a bipolar or a capacitor touches (scripts/netlist.tcl), which KLU accepts.
 
 ## Figure names from a floating-point code
 
@@ -49,16 +49,23 @@ Fix: the save list follows every reset, and the sweep's post script fails when a
 
 ## No operating point for AC and noise at slow and fast
 
-At tt, the stability, psrr and noise benches find their operating points by gmin or source stepping. At slow (-40 C) and at fast (125 C) every method fails, also with rshunt, and with the buffer, the decoder or the start-up removed. ngspice's transient fallback reaches the right voltages, but it leaves each bipolar's capacitor companion conductance in the small-signal model (gpi 1.3e-6 S against 2.85e-8 S from a DC solution), which moved PSRR by 1 to 2 dB and the noise by 10 %. The benches therefore switch that fallback off and fail at slow and fast instead of printing a wrong figure.
-Fix planned: an operating point from a ramped power-up transient, written with wrnodev and read back as .nodeset in a second pass. A one-off run of the noise bench done that way at slow converged in 17 Newton iterations and gave 188.9 uVrms. Until then the rows stay in signoff/pending.
+At tt, the stability, psrr and noise benches found their operating points by gmin or source stepping. At slow (-40 C) and at fast (125 C) every method failed, also with rshunt, and with the buffer, the decoder or the start-up removed. The logs show singular matrices on the idle ends of the R1a and R1b strings below the active tap (for example "check node xladder.a[390]"), which only off switches hold and whose leakage at -40 C is far below gmin, and the R3 units past their vmax during source stepping. Newton from scratch also has to find the core, the start-up and sixteen level-shifter latches at once. ngspice's transient fallback reached the right voltages, but it leaves each bipolar's capacitor companion conductance in the small-signal model (gpi 1.3e-6 S against 2.85e-8 S from a DC solution), which moved PSRR by 1 to 2 dB and the noise by 10 %, so the benches refused it and failed.
+Fix: the sweep, stability, psrr and noise benches run in two passes (benches/twopass.tcl). A power-up transient of the whole circuit (benches/powerup.sp: supplies ramp in 10 us, reset at 12 us, each code held 10 us) is sampled just before each code change, and the settled voltages of the nets that a device other than a resistor touches become .nodeset lines. Each code then runs from its nodesets with KLU and with the fallback off. At slow, every operating point of the stability bench converged directly from the nodesets in about 25 Newton iterations, and a whole code (four AC runs) takes about 10 s on one core. At fast, 15 of the 16 psrr operating points converged directly and one by gmin stepping from the nodesets.
+
+## Sweep from the hot end at slow
+
+The first sweep from nodesets kept the old direction, from 125 C down, with the power-up at 125 C. At slow, the first point of every code still failed direct Newton from the nodesets and needed gmin or source stepping, and code 9 failed every method. Nodesets on every node of the power-up, with the default solver, only converged through dynamic gmin stepping after 5 minutes. At -40 C the same code converged directly from nodesets of a power-up at -40 C.
+Fix: the sweep runs from -40 C up to 125 C by continuation, from a power-up at -40 C.
 
 ## Steps of 25 mV in the slow sweep
 
-At slow, eleven of the sixteen codes step by up to 25 mV between neighbouring temperatures, with dVBE stepping by up to 2 mV while both branch currents stay equal, so the line deviation reads 27 mV. Codes 0, 7 and 13 to 15 are smooth, and every code is smooth at tt. The pattern repeats about every 20 C and looks like Newton stopping on neighbouring solutions of a badly conditioned loop (the amplifier's compensation node shows up as singular during stepping), but the cause has not been found. It stays in signoff/pending.
+At slow, eleven of the sixteen codes stepped by up to 25 mV between neighbouring temperatures and read 22 to 28 mV of line deviation, while dVBE zig-zagged by 2 to 4 mV and VA - VB stayed smooth. Exactly the codes whose first point had come from ngspice's transient fallback stepped, and the five whose first point converged by stepping were smooth. At 110 C, code 3 read dVBE 74.3 mV in the sweep from 125 C and 71.9 mV from 115 C, against 71.6 mV for a lone npn13G2 pair at 1:8. The fallback leaves a state that the DC continuation carries from point to point. The same happened at fast to codes 1 and 4.
+Fix: no sweep point comes from the fallback (see the two items above). The sweep post script prints the largest second difference of VOUT over every code (kink_mv), and a project row holds it.
 
 ## Stability bench stops at code 14
 
-After the last `make taps`, the stability bench at tt solved the operating points of codes 0 to 13 (four AC runs each) and stopped at code 14, where Newton, gmin and source stepping all failed. On the taps before, all sixteen codes ran (113.2 deg core, 80.7 deg buffer). The same change as for slow and fast is planned (an operating point from a power-up transient read back as nodesets). Until then the phase-margin rows stay in signoff/pending.
+After the taps of the last version, the stability bench at tt solved codes 0 to 13 and stopped at code 14, where Newton, gmin and source stepping all failed from scratch.
+Fix: the two-pass bench, as above.
 
 ## rshunt in the AC benches
 
