@@ -5,42 +5,44 @@ V {}
 S {}
 E {}
 T {MIRROR} -60 -120 0 0 0.4 0.4 {}
-T {20/4: 10 uA at VSG 1.05 V, sigma(VT) 0.5 mV} 40 -90 0 0 0.2 0.2 {}
+T {four 10/8 units a branch (40/8), so that M1 and M3 can be interdigitated} 40 -95 0 0 0.2 0.2 {}
+T {sigma(VT) 0.25 mV a branch, half that of one 20/4, at VSG 0.96 V and 6.4 uA (1.02 V slow, 0.89 V fast)} 40 -65 0 0 0.2 0.2 {}
 T {CASCODES} -60 120 0 0 0.4 0.4 {}
-T {20/1: 0.2 V overdrive, lifts mirror output resistance for the slope budget} 40 140 0 0 0.2 0.2 {}
+T {20/1: 0.2 V overdrive, lifts mirror output resistance for the slope budget} 40 105 0 0 0.2 0.2 {}
+T {no larger with the 40/8 mirror: their mismatch reaches the branch currents only through its output resistance} 40 135 0 0 0.2 0.2 {}
 T {BIPOLARS AND R2} -60 500 0 0 0.4 0.4 {}
 T {nine and 72 separate instances, because the kit draws one area mismatch per instance} 40 520 0 0 0.2 0.2 {}
 T {selft=0: self-heating is under 10 mK at 1 uA a unit, and its thermal node stops the DC solve} 40 550 0 0 0.2 0.2 {}
 T {R2 is twenty ladder units in series: every ratio is one of identical units, and beta moves in steps of 0.05} 140 700 0 0 0.2 0.2 {}
 T {CASCODE BIAS} 1100 -120 0 0 0.4 0.4 {}
-T {quarter copy with no cascode: a cascode here would let the bias loop rest at zero} 1000 -90 0 0 0.2 0.2 {}
-T {5/4 at 2.5 uA: VSG 0.4 V above the mirror, so the mirror keeps 0.4 V across it} 1360 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {quarter copy, one 10/8 unit with no cascode: a cascode here would let the bias loop rest at zero} 1000 -90 0 0 0.2 0.2 {}
+T {1.25/4 at a quarter of a branch: the mirror keeps 0.28 V (slow) to 0.46 V (fast) across it, 0.09 to 0.16 V above saturation} 1360 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1[3:0] l=8u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VG}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=D1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M3 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M3[3:0] l=8u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=VG}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=D3}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=M5 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=M5[3:0] l=8u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=VG}
 C {lab_pin.sym} 420 30 0 1 {name=l11 lab=D5}
 C {lab_pin.sym} 420 0 0 1 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M7 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M7[3:0] l=8u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=VG}
 C {lab_pin.sym} 620 30 0 1 {name=l15 lab=D7}
 C {lab_pin.sym} 620 0 0 1 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=M9 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=M9[3:0] l=8u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=VG}
 C {lab_pin.sym} 820 30 0 1 {name=l19 lab=D9}
 C {lab_pin.sym} 820 0 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=M11 l=4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=M11 l=8u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 980 0 0 0 {name=l22 lab=VG}
 C {lab_pin.sym} 1020 30 0 1 {name=l23 lab=NB}

@@ -96,3 +96,11 @@ Fix: trtol=1, as in the start-up-state bench.
 
 Rows run across corners with different supplies stopped with "no file build/xschem/kat_decode.spice", and the flow bench found no kat_decode in the file that signoff handed it, which only includes the netlist.
 Fix: the kat_decode cell names build/kat_decode.spice as its schematic too, and flow/run.tcl follows .include lines before it checks the ports.
+
+## Mismatch figure that moved with the instance count
+
+A 40/8 mirror, four times the area of the 20/4 devices and still one instance a branch, read 1.033 mV against 1.018 mV with 20/4 over the 30 fixed-seed samples of the core-mismatch bench (`signoff sim signoff/katslope.toml core_mismatch --corner tt`, schematic), although it halves the mirror's share. ngspice takes one random number for each mismatch parameter in netlist order, and none for a parameter whose sigma is zero. Adding an instance, or switching one instance's mismatch off, therefore hands every later device other draws. The earlier bipolar-only estimate of 0.93 mV was made with the MOS mismatch switched off, and so from other draws than the full run.
+
+Summing the unit areas of each sample (ngspice `show` of the area of every npn13G2) gives the bipolar share alone. For seeds 1 to 30, as drawn with the 20/4 and the 40/8 mirror, it is 1.053 mV, against 0.936 mV expected from the kit's 10 % area sigma. What remains, mostly the mirror, was 0.16 mV with 20/4 and 0.08 mV with 40/8, and in those 30 samples it partly cancelled the bipolar share.
+
+Fix: the mirror is built from 10/8 units, four a branch, which keeps the remainder near 0.08 mV and lets M1 and M3 be interdigitated. It reads 0.683 mV over 30 samples and 0.986 mV over 100 samples (`--samples 100`, schematic). The units also move the bipolar draws (0.660 mV alone over seeds 1 to 30, 0.972 mV over 100), so most of the gain at 30 samples comes from other draws, and the margin at 100 samples is small. Sixteen and 128 bipolar units read 0.483 mV over 30 samples and 0.660 mV over 100 samples, but they lower VBE by about 15 mV, which raises the slope error at tt to 0.042 mV/C with the present taps (`signoff sim signoff/katslope.toml sweep --corner tt --samples 0`, schematic). That step waits for new taps.

@@ -12,7 +12,7 @@ katslope carries the switched-resistor PTAT reference generator of Y.-C. Tai, "O
 | 3.3 V devices of the 0.18 um process | sg13_hv MOS on a 3.0 to 3.6 V supply | The output reaches 1.3 V and IR3 about 1.8 V, which the 1.2 V core devices cannot hold. |
 | 16 slopes from 0.145 to 2.4 mV/C in 0.14 mV/C steps, meeting at 1 V near 1 C | 16 slopes of 0.5 + 0.1 x code mV/C, meeting at 1.00 V at 27 C | The specification of katslope. |
 | p+ polysilicon resistors, R1, R2 and R3 of free values | one unit resistor (rppd, 1 um by 2 um) for R1a, R1b, R2 and R3, R2 twenty units | Ratios of identical units cancel the kit's non-zero mismatch mean and rppd's end-resistance coefficient. Twenty units in R2 let beta move in steps of 0.05, which keeps the tap rounding under 0.003 mV/C. |
-| simple PMOS mirror M1, M3, M5 | cascoded mirror with its own uncascoded bias copy | Mirror output resistance enters the slope error, and a cascoded bias copy can rest at zero current. |
+| simple PMOS mirror M1, M3, M5 | cascoded mirror with its own uncascoded bias copy, in 10/8 hv PMOS units (four a branch for M1, M3, M5 and the bias outputs M7 and M9, one for the bias copy M11) | Mirror output resistance enters the slope error, and a cascoded bias copy can rest at zero current. M1 against M3 sets the Q1:Q2 current ratio, which moves dVBE by about 26 mV for each unit of relative error, so each branch has four times the area of a 20/4 device (half its sigma(VT)), and the units let M1 and M3 be interdigitated. |
 | R1 and R3 values switched in pairs by 15 um switches | R1a and R1b strings with taps shorted to VSS by 10/0.45 switches; R3 string with a Kelvin tap to VTAP through 2/0.45 switches | The R3 switch carries no DC current, so its resistance and its drift leave the output. |
 | no start-up circuit described | kat_startup senses a unit npn13G2 on VA and kicks VG until Q1 runs | The current-mode core also rests with current in R1a and R1b and none in the bipolars. |
 | no output buffer | two-stage buffer with a PMOS input pair and a 12 pF MIM filter at its input, driving 10 pF and 50 kOhm | The column readout loads the reference, and the filter sets the white-noise bandwidth. |
