@@ -29,12 +29,12 @@ Rload vout 0 50k
 
 * SOLVER
 * rshunt ties every node to ground through 1 TOhm (under 1 pA at VA), which
-* defines the idle ends of the R1 strings below the active tap. reltol 1e-5
-* keeps the steps of a looser tolerance (0.2 mV at 1e-3, 0.1 mV at 1e-4) out
-* of the line fit, and itl2 200 lets a hot step at slow converge at it. optran
-* switches off ngspice's transient fallback, so a first point that Newton, gmin
-* or source stepping cannot reach from the nodesets ends the run.
-.option klu rshunt=1e12 reltol=1e-5 itl2=200
+* defines the idle ends of the R1 strings below the active tap. reltol 1e-4
+* keeps the 0.2 mV steps of the default out of the line fit; at 1e-5 some
+* points above 100 C failed every method at slow, also with itl2 at 200.
+* optran switches off ngspice's transient fallback, so a point that Newton,
+* gmin or source stepping cannot reach ends the run.
+.option klu rshunt=1e12 reltol=1e-4 itl2=200
 .csparam code = {code}
 * the 5 C grid point nearest the corner temperature, where the power-up ran
 .csparam sweep_start = {5*floor(corner_temperature/5+0.5)}
@@ -44,8 +44,8 @@ set strict_errorhandling
 optran 1 1 1 0 1u 0
 * Each leg solves its first point from the nodesets and follows the running
 * core to one end by continuation. A leg that starts at its end holds one point.
-* Steps of 2.5 C, of which the post script keeps the 5 C grid: at slow, a 5 C
-* step above 100 C failed every method at some codes.
+* Steps of 2.5 C, of which the post script keeps the 5 C grid, because some
+* 5 C steps above 100 C at slow failed every method.
 foreach stop 125 -40
   let step = 2.5
   if $stop < 0

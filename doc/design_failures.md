@@ -52,10 +52,20 @@ Fix: the save list follows every reset, and the sweep's post script fails when a
 At tt, the stability, psrr and noise benches found their operating points by gmin or source stepping. At slow (-40 C) and at fast (125 C) every method failed, also with rshunt, and with the buffer, the decoder or the start-up removed. The logs show singular matrices on the idle ends of the R1a and R1b strings below the active tap (for example "check node xladder.a[390]"), which only off switches hold and whose leakage at -40 C is far below gmin, and the R3 units past their vmax during source stepping. Newton from scratch also has to find the core, the start-up and sixteen level-shifter latches at once. ngspice's transient fallback reached the right voltages, but it leaves each bipolar's capacitor companion conductance in the small-signal model (gpi 1.3e-6 S against 2.85e-8 S from a DC solution), which moved PSRR by 1 to 2 dB and the noise by 10 %, so the benches refused it and failed.
 Fix: the sweep, stability, psrr and noise benches run in two passes (benches/twopass.tcl). A power-up transient of the whole circuit (benches/powerup.sp: supplies ramp in 10 us, reset at 12 us, each code held 10 us) is sampled just before each code change, and the settled voltages of the nets that a device other than a resistor touches become .nodeset lines. Each code then runs from its nodesets with KLU and with the fallback off. At slow, every operating point of the stability bench converged directly from the nodesets in about 25 Newton iterations, and a whole code (four AC runs) takes about 10 s on one core. At fast, 15 of the 16 psrr operating points converged directly and one by gmin stepping from the nodesets.
 
-## Sweep from the hot end at slow
+## First sweep point away from the corner temperature
 
-The first sweep from nodesets kept the old direction, from 125 C down, with the power-up at 125 C. At slow, the first point of every code still failed direct Newton from the nodesets and needed gmin or source stepping, and code 9 failed every method. Nodesets on every node of the power-up, with the default solver, only converged through dynamic gmin stepping after 5 minutes. At -40 C the same code converged directly from nodesets of a power-up at -40 C.
-Fix: the sweep runs from -40 C up to 125 C by continuation, from a power-up at -40 C.
+The first sweeps from nodesets kept the old direction, from 125 C down, with the power-up at 125 C. At slow, the first point of every code failed direct Newton from the nodesets, and code 9 failed every method. Nodesets on every node of the power-up, with the default solver, converged only through dynamic gmin stepping after 5 minutes. A sweep from -40 C up, with the power-up at -40 C, then failed at code 10 of the fast corner instead. The operating point converged readily only at the corner's own temperature, where the stability and psrr benches found it at every code.
+Fix: the power-up runs at the corner temperature, and each code is swept in two legs from the 5 C grid point nearest it, one up to 125 C and one down to -40 C, which the post script joins after checking that both legs solved their shared first point alike (within 0.1 mV).
+
+## Nodesets on every node
+
+Nodesets on every node of the power-up (rshunt gives each one a diagonal entry that KLU accepts) took 889 to 907 Newton iterations and dynamic gmin stepping, about 2 minutes an operating point, against about 25 iterations with nodesets only on the nets that a transistor, a bipolar or a capacitor touches.
+Fix: scripts/netlist.tcl picks those nets from the netlist, and only they get nodesets.
+
+## Sweep tolerance and step at slow
+
+With reltol 1e-4 and 5 C steps, every sweep ran, but single points stood up to 0.11 mV off the smooth curve (the tolerance band), so the second difference read 0.15 to 0.19 mV. With reltol 1e-5 the tt and fast sweeps were smooth (at most 0.08 mV, the curvature at 120 C), but at slow a step above 100 C failed every method at codes 4, 6 and 9, also with itl2 at 200 and with 2.5 C steps at code 9.
+Fix: reltol 1e-4 and itl2 200, with steps of 2.5 C, of which the post script keeps the 5 C grid. The sweep_kink row allows for the tolerance band (see its reason).
 
 ## Steps of 25 mV in the slow sweep
 
