@@ -379,15 +379,55 @@ proc choice::sweepDeck {title netlist code options} {
     join $lines \n
 }
 
-# KLU breaks .noise, so this deck keeps the default solver. The noise plots
-# hold only what the save list names, so it saves all.
+# Newton, gmin and source stepping miss the noise operating point of some
+# types, and ngspice's transient fallback leaves each bipolar's capacitor
+# companion conductance in the small-signal model (about 23 % more noise with
+# rsil units). So a power-up transient with the supplies and code pins ramped
+# over 10 us runs first, and its final node voltages become nodesets of the
+# noise deck, which switches the fallback off.
+proc choice::rampDeck {title netlist} {
+    variable noiseCode
+    set supplies [string map [list \
+        "Vvdda vdda_source 0 {vdd}" "Vvdda vdda_source 0 pwl(0 0 10u {vdd})" \
+        "Vvddd vddd_source 0 {vddd}" "Vvddd vddd_source 0 pwl(0 0 10u {vddd})"] [testbench $noiseCode]]
+    set lines {}
+    foreach line [split $supplies \n] {
+        if {[regexp {^(V(?:code\d|rstn) \S+ 0) \{(.*)\}$} $line -> head level]} {
+            set line "$head pwl(0 0 10u {$level})"
+        }
+        lappend lines $line
+    }
+    set lines [list $title [header] ".include \"[standardCells]\"" ".include \"$netlist\"" \
+        [join $lines \n] ".options method=gear reltol=1e-4 trtol=1" \
+        .control "save v(vout)" "tran 100n 60u uic" "wrnodev noise_ramp.ic" .endc .end]
+    join $lines \n
+}
+
+proc choice::writeNodesets {folder} {
+    set lines {}
+    foreach line [split [readFile [file join $folder noise_ramp.ic]] \n] {
+        if {[regexp {^\.ic\s+(v\(\S+\))\s*=\s*(\S+)\s*$} $line -> node value]} {
+            lappend lines ".nodeset $node=$value"
+        }
+    }
+    if {[llength $lines] == 0} {
+        error "[file join $folder noise_ramp.ic]: no node voltages"
+    }
+    writeFile [file join $folder noise_nodesets.sp] [join $lines \n]\n
+}
+
+# KLU breaks .noise and nodesets, so this deck keeps the default solver. The
+# noise plots hold only what the save list names, so it saves all.
 proc choice::noiseDeck {title netlist} {
     variable noiseCode
     set lines [list $title [header] ".include \"[standardCells]\"" ".include \"$netlist\"" \
-        [testbench $noiseCode 1] .control [string map {{save } {save all }} [saveLine]] op [coreVectors] \
+        [testbench $noiseCode 1] ".include noise_nodesets.sp" .control \
+        "set strict_errorhandling" "optran 1 1 1 0 1u 0" \
+        [string map {{save } {save all }} [saveLine]] op [coreVectors] \
         "let dvbe = v(xdut.xloops.va) - v(xdut.xloops.xref.xcore.e2)" \
         "echo \"\$&dvbe \$&q1_branch \$&q2_branch\" > noise_core.txt" \
-        "noise v(vout) vvdda dec 20 1 1meg" \
+        "noise v(vout) vvdda dec 20 1 1meg 1" \
+        "print all > noise_sources.txt" \
         "let vn_uvrms = onoise_total*1e6" \
         "echo \"vn_uvrms = \$&vn_uvrms\"" \
         .endc .end]
@@ -497,7 +537,22 @@ proc choice::readNoise {folder output} {
     if {[llength $lines] != 2} {
         error "[file join $folder noise.log]: no single vn_uvrms line"
     }
-    ::measure::parseNumber [lindex $lines 1] vn_uvrms
+    set noise [::measure::noiseShares [file join $folder noise_sources.txt] [noiseGroups]]
+    list [::measure::parseNumber [lindex $lines 1] vn_uvrms] [dict get $noise shares]
+}
+
+# the first group that matches a source takes it
+proc choice::noiseGroups {} {
+    return {
+        pair      {*.xref.xamp.xm1?.* *.xref.xamp.xm2?.*}
+        load      {*.xref.xamp.xm3.* *.xref.xamp.xm4.*}
+        amp       {*.xref.xamp.*}
+        bipolars  {*.xref.xcore.xq*}
+        resistors {*.xref.xcore.xr2* *.xref.xladder.xr*}
+        mirror    {*.xref.xcore.*}
+        buffer    {*.xbuffer.*}
+        other     {*}
+    }
 }
 
 proc choice::writeCore {path core} {
@@ -591,8 +646,9 @@ proc choice::prepareOwn {type} {
     foreach code $lineCodes {
         lappend queue [sweepAttempt $folder own $code 1]
     }
+    writeFile [file join $folder noise_ramp.sp] [rampDeck "katslope resistor choice: $type, own taps, power-up ramp for the noise operating point" $netlist]
     writeFile [file join $folder noise.sp] [noiseDeck "katslope resistor choice: $type, own taps, noise" $netlist]
-    lappend queue [list $folder noise.sp noise {} 1]
+    lappend queue [list $folder noise_ramp.sp ramp {} 1] [list $folder noise.sp noise {} 1]
     dict set state $type ownUnits [expr {[countUnits $core] + [countUnits $ladder]}]
     dict set state $type queue $queue
 }
@@ -614,8 +670,13 @@ proc choice::finish {type step code folder output} {
         committed - own {
             dict set state $type $step $code [readSweep $folder $code $output]
         }
+        ramp {
+            writeNodesets $folder
+        }
         noise {
-            dict set state $type noise [readNoise $folder $output]
+            lassign [readNoise $folder $output] vn shares
+            dict set state $type noise $vn
+            dict set state $type noiseShares $shares
         }
     }
 }
@@ -646,7 +707,7 @@ proc choice::launch {type} {
     set queue [dict get $state $type queue]
     lassign [lindex $queue 0] folder deck step code attempt
     dict set state $type queue [lrange $queue 1 end]
-    file delete {*}[glob -nocomplain -directory $folder sweep_code$code.txt noise_core.txt]
+    file delete {*}[glob -nocomplain -directory $folder sweep_code$code.txt noise_core.txt noise_sources.txt]
     set here [pwd]
     cd $folder
     set channel [open |[list ngspice -b $deck 2>@1] r]
@@ -669,7 +730,7 @@ proc choice::collect {type channel} {
     append outputs($type) $chunk
     if {![eof $channel]} {
         set step [lindex [dict get $state $type step] 2]
-        if {$step ne "noise" && ![dict exists $state $type stopped]
+        if {$step in {committed own} && ![dict exists $state $type stopped]
                 && [string first "Transient op started" $outputs($type) $from] >= 0} {
             dict set state $type stopped 1
             catch {exec kill {*}[pid $channel]}
@@ -702,7 +763,7 @@ proc choice::settle {type} {
         set message {}
     }
     puts "finished $type: [file join $folder $deck][expr {$message eq {} ? {} : ", refused: $message"}]"
-    if {$message ne {} && $step ne "noise" && $attempt < [llength $sweepOptions]} {
+    if {$message ne {} && $step in {committed own} && $attempt < [llength $sweepOptions]} {
         set refused [expr {[dict exists $state $type refused] ? [dict get $state $type refused] : {}}]
         lappend refused "$step-tap sweep at code $code with .option [lindex $sweepOptions $attempt-1] was refused ($message)"
         dict set state $type refused $refused
@@ -712,7 +773,7 @@ proc choice::settle {type} {
     }
     if {$message ne {}} {
         dict set state $type failures $step$code $message
-    } elseif {$step ne "noise"} {
+    } elseif {$step in {committed own}} {
         dict set state $type $step $code attempt $attempt
     }
     advance $type $step
@@ -725,8 +786,8 @@ proc choice::runAll {} {
     variable finished {}
     variable parallel
 
-    # up to nine ngspice runs a type, and one wait for each
-    set limit [expr {9 * [llength $types] + 1}]
+    # up to ten ngspice runs a type, and one wait for each
+    set limit [expr {10 * [llength $types] + 1}]
     for {set round 0} {$round < $limit} {incr round} {
         foreach type $types {
             if {$running >= $parallel} {
@@ -790,6 +851,17 @@ proc choice::table {} {
             $noise $units [expr {$units * $w * $l * 1e12}]]
     }
 
+    lappend lines {} "Noise at code 15 by source, percent of the noise power:"
+    set groups [dict keys [noiseGroups]]
+    lappend lines [format "%-6s %9s%s" type vn_uvrms [join [lmap group $groups {format " %9s" $group}] {}]]
+    foreach type $types {
+        if {[dict exists $state $type noiseShares]} {
+            set shares [dict get $state $type noiseShares]
+            lappend lines [format "%-6s %9.1f%s" $type [dict get $state $type noise] \
+                [join [lmap group $groups {format " %9.1f" [dict get $shares $group]}] {}]]
+        }
+    }
+
     lappend lines {} "Committed taps, before each type's own fit:"
     lappend lines [format "%-6s %8s %8s %12s %12s %6s %8s" type dev${first}_mv dev${second}_mv slope${first}_mv/C slope${second}_mv/C units fit_code]
     foreach type $types {
@@ -804,7 +876,7 @@ proc choice::table {} {
             [dict get $state $type committedUnits] $fitCode]
     }
 
-    lappend lines {} "Schematic, typical (tt, 3.3 V), DC sweep 125 to -40 C in 5 C steps, noise at code 15 and 27 C from 1 Hz to 1 MHz."
+    lappend lines {} "Schematic, typical (tt, 3.3 V), DC sweep 125 to -40 C in 5 C steps, noise at code 15 and 27 C from 1 Hz to 1 MHz on the operating point of a power-up transient."
     lappend lines "Area is the unit's drawn body (w x l) times the unit count of R2 and the ladder, without heads or spacing."
     foreach type $types {
         if {[dict exists $state $type failure]} {

@@ -114,3 +114,8 @@ A 40/8 mirror, four times the area of the 20/4 devices and still one instance a 
 Summing the unit areas of each sample (ngspice `show` of the area of every npn13G2) gives the bipolar share alone. For seeds 1 to 30, as drawn with the 20/4 and the 40/8 mirror, it is 1.053 mV, against 0.936 mV expected from the kit's 10 % area sigma. What remains, mostly the mirror, was 0.16 mV with 20/4 and 0.08 mV with 40/8, and in those 30 samples it partly cancelled the bipolar share.
 
 Fix: the mirror is built from 10/8 units, four a branch, which keeps the remainder near 0.08 mV and lets M1 and M3 be interdigitated. It reads 0.683 mV over 30 samples and 0.986 mV over 100 samples (`--samples 100`, schematic). The units also move the bipolar draws (0.660 mV alone over seeds 1 to 30, 0.972 mV over 100), so most of the gain at 30 samples comes from other draws, and the margin at 100 samples is small. Sixteen and 128 bipolar units read 0.483 mV over 30 samples and 0.660 mV over 100 samples, but they lower VBE by about 15 mV, which raises the slope error at tt to 0.042 mV/C with the present taps (`signoff sim signoff/katslope.toml sweep --corner tt --samples 0`, schematic). That step waits for new taps.
+
+## Resistor-choice noise from the transient fallback
+
+The first `make choice` run gave 270.3 uVrms at code 15 for rsil units and 256.0 uVrms for rhigh, against 220.5 uVrms for rppd, which looked like extra noise from the larger rsil strings. Its noise deck had left ngspice's transient fallback on. With rsil units Newton, gmin and source stepping all fail at tt, and the noise analysis then ran on the fallback's small-signal model (see "No operating point for AC and noise at slow and fast"). Rerun with a source breakdown, the fallback deck gave the bipolars 144 uVrms (28 % of the noise power) and the start-up circuit 52 uVrms, against 42 uVrms and under 1 uVrms from a DC solution. From a DC solution every type gives 220 uVrms with the same shares, and the density has no peak.
+Fix: the choice script runs a power-up transient of code 15 first (supplies and code pins ramped over 10 us, gear, trtol=1), writes its final node voltages with wrnodev, and reads them back as nodesets of the noise deck, which switches the fallback off. It also prints the noise shares by block.

@@ -37,10 +37,26 @@ Second, `make choice` puts each type in as R2 and every ladder unit, each unit s
 
 | type | unit W/L (um) | line deviation code 7 (mV) | line deviation code 8 (mV) | noise code 15 (uVrms) | units | resistor area (um2) |
 |---|---|---|---|---|---|---|
-| rsil | 0.5/42.035 | 0.405 | 0.511 | 270.3 | 1616 | 33,964 |
+| rsil | 0.5/42.035 | 0.405 | 0.511 | 220.3 | 1616 | 33,964 |
 | rppd | 1/2 | 0.685 | 0.776 | 220.5 | 1568 | 3,136 |
-| rhigh | 3/1.14 | 1.324 | 1.398 | 256.0 | 1532 | 5,239 |
+| rhigh | 3/1.14 | 1.324 | 1.398 | 220.0 | 1532 | 5,239 |
 
 That run used the default reltol, which leaves point-to-point steps of up to 0.4 mV. A rerun of code 7 with reltol 1e-5 gave 0.344 mV for rsil and 0.639 mV for rppd, so the ranking stands. With the committed taps, rhigh at code 7 found no DC operating point at 125 C, so its taps were fitted from its code-8 core sweep instead.
 
-rsil is the straightest, by about 0.3 mV. We keep rppd in this version because rsil already gives 270 uVrms at typical, over the 250 uVrms noise limit that the specification sets at the slow corner, and because its body area alone takes most of the 0.04 mm2 target for the core, amplifier and ladder. Every type meets the 4 mV limit and the 1.5 mV stretch row. The rsil strings have eleven times the body area of rppd, and so more capacitance along the strings, which may be the source of the extra noise. It has not been broken down by source. Until it is, the choice stays open in signoff/pending.
+The noise column comes from a later run, after the noise deck was changed to take its operating point from a power-up transient. The first run had printed 270.3 uVrms for rsil and 256.0 uVrms for rhigh from ngspice's transient fallback (Design failures, "Resistor-choice noise from the transient fallback"). The later run repeated the deviations to within 0.001 mV, except that its rsil sweeps of code 7, on the committed taps and on rsil's own, found no DC operating point at 125 C.
+
+The noise does not depend on the resistor type. In that run every type gave the same shares of the noise power at code 15, to within 0.4 points:
+
+| source | share at tt (%) |
+|---|---|
+| error amplifier input pair | 32 |
+| error amplifier load (M3, M4) | 19 |
+| rest of the error amplifier | 1 |
+| core mirror, cascodes and their bias | 31 |
+| R2 and the ladder | 8 |
+| bipolars | 4 |
+| buffer | 5 |
+
+In one-off runs of the same netlists, the density falls as flicker noise from about 57 uV/rtHz at 1 Hz to a corner near 4 kHz, stays near 550 nV/rtHz up to the R3 x CF pole (about 85 kHz at tt) and then rolls off. It has no peak. One-off loop-gain runs at tt gave the core loop 111 deg of phase margin with rsil strings and 113 deg with rppd, so the larger capacitance of the rsil strings hardly moves it. At the slow corner, one-off runs outside CI (nodesets from a power-up transient, both types on their own taps) gave 186.8 uVrms for rsil and 189.5 uVrms for rppd, against the 250 uVrms limit.
+
+rsil is the straightest, by about 0.3 mV, and every type meets the 4 mV limit and the 1.5 mV stretch row. We keep rppd in this version because the rsil body area alone takes most of the 0.04 mm2 target for the core, amplifier and ladder. Note also that rsil's R3 rises by 65 % from -40 to 125 C, so R3 x CF at code 15 is longest at 125 C with rsil units (3.1 us at slow, against 2.2 us with rppd), which is where a larger CF would cost start-up time. The choice stays open in signoff/pending.
