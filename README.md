@@ -41,51 +41,53 @@ Every resistor is a whole number of one rppd unit, so only ratios of identical u
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet) and was made by the CI run of `make test` on a fresh clone of this version (`signoff run signoff/katslope.toml`, 8 cores, wall time 886 s). Rows marked open are listed, with their reasons, in signoff/pending.
+Every figure below is from the schematic netlists (no layout is drawn yet) and was made by one run of `.ci/run` (`make test`) on a fresh clone of commit a4b40e9, with an empty HOME, on 8 cores. It ended in SIGNOFF OPEN with 51 of 52 specification items met, and its wall time was 33 min 20 s while other simulations shared the cores. The commits after a4b40e9 change no bench, cell or configuration that CI runs. Rows marked open are listed, with their reasons, in signoff/pending.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | monotonic steps (sweep) | 15 | 15 | | | met |
-| slope error (sweep) | 0.05 mV/C | 0.0031 | 0.036 | 0.011 | met |
-| line deviation, codes 7 and 8 (sweep) | 4 mV (stretch 1.5) | 0.726 | 27.2 | 0.756 | open at slow |
-| adjacent step over mean step (sweep) | 0.5 to 1.5 | 0.969 to 1.040 | 0.703 to 1.305 | 0.968 to 1.044 | met |
-| VOUT at 27 C, lowest code, mean - 3 sigma (op, 30 samples) | 0.9 V | 0.947 | | | met |
-| VOUT at 27 C, highest code, mean + 3 sigma (op, 30 samples) | 1.1 V | 1.049 | | | met |
-| VOUT at 27 C, each code, mean -/+ 3 sigma (op, 30 samples) | 0.9 to 1.1 V | 0.944 to 1.055 | | | met |
-| supply current, worst code (op) | 160 uA | 117.7 | | | met |
-| phase margin, core loop (stability) | 50 deg | not measured (113.2 on the previous taps) | not measured | not measured | open |
-| phase margin, buffer loop (stability) | 50 deg | not measured (80.7 on the previous taps) | not measured | not measured | open |
-| start-up settling after a 10 us ramp, -40/27/125 C (startup) | 20 us | 8.2 | 9.4 | 6.8 | met |
-| output noise, code 15, 1 Hz to 1 MHz (noise) | 250 uVrms at slow | 219.9 (earlier run) | not measured | | open |
-| PSRR at 1 kHz, worst code (psrr) | 45 dB, stretch | 36.2 | not measured | not measured | stretch, missed |
+| slope error (sweep) | 0.05 mV/C | 0.0031 | 0.018 | 0.011 | met |
+| line deviation, codes 7 and 8 (sweep) | 4 mV (stretch 1.5) | 0.725 | 0.729 | 0.758 | met, stretch met |
+| adjacent step over mean step (sweep) | 0.5 to 1.5 | 0.969 to 1.040 | 0.969 to 1.041 | 0.969 to 1.039 | met |
+| VOUT at 27 C, lowest code, mean - 3 sigma (op, 30 samples) | 0.9 V | 0.955 | | | met |
+| VOUT at 27 C, highest code, mean + 3 sigma (op, 30 samples) | 1.1 V | 1.045 | | | met |
+| VOUT at 27 C, each code, mean -/+ 3 sigma (op, 30 samples) | 0.9 to 1.1 V | 0.948 to 1.047 | | | met |
+| supply current, worst code (op) | 160 uA | 117.6 | | | met |
+| phase margin, core loop, every code (stability) | 50 deg | 99.7 | 99.1 | 98.7 | met |
+| phase margin, buffer loop, every code (stability) | 50 deg | 80.7 | 86.6 | 72.7 | met |
+| start-up settling after a 10 us ramp, worst of -40/27/125 C (startup) | 20 us | 8.2 | 9.4 | 6.8 | met |
+| output noise, code 15, 1 Hz to 1 MHz (noise) | 250 uVrms at slow | | 172.5 | | met |
+| PSRR at 1 kHz, worst code (psrr) | 45 dB, stretch | 36.2 | 35.3 | 37.1 | stretch, missed |
 | model against transistors (model) | 2 mV | not built | | | open |
 | decoder bench and reset test (logic) | 0 | 0 and 0 | | | met |
 | decoder flow: violations, slack (flow) | 0, 0 ns | 0, 0.162 ns | | | met |
 
 The project's own rows, from the same run:
 
-| row | limit | figure | status |
-|---|---|---|---|
-| sigma of VBE1 - VBE2, core at 27 C, 30 samples (core_mismatch) | 1.0 mV | 1.018 mV at tt | open |
-| recovery from VA = VB = 0.62 V, 30 samples (startup_state) | 20 us | 7.3 us at tt, 8.2 us at slow | met |
-| recovery after VDDA 3.0 to 1.0 to 3.0 V (brownout) | 20 us | 6.0 us at tt, 4.0 us at slow | met |
-| VDDD held at 0 for 100 us (vddd_late) | one SW line high, VOUT within 1 % | 1 line, 0 % at tt | met |
-| buffer gain error over 0.75 to 1.32 V at 3.0 V (buffer) | 0.1 % | 0.0016 % at slow, 0.011 % at fast | met |
-| level-shifter wake state and delay (lvlshift) | wake 1, 10 ns | 1, 2.85 ns worst | met |
-| resistor models keep TC and noise (resistors) | see signoff/katslope.toml | met at tt | met |
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| line deviation, worst of all 16 codes (line_deviation_all) | 4 mV | 1.477 | 1.452 | 1.615 | met |
+| largest second difference of VOUT, every code (sweep_kink) | 0.5 mV | 0.203 | 0.121 | 0.080 | met |
+| sigma of VBE1 - VBE2, core at 27 C, 30 samples (core_mismatch) | 1.0 mV | 0.683 | | | met |
+| recovery from VA = VB = 0.62 V, 30 samples (startup_state) | 20 us | 7.3 | 8.2 | | met |
+| recovery after VDDA 3.0 to 1.0 to 3.0 V (brownout) | 20 us | 5.9 | 5.5 | | met |
+| VDDD held at 0 for 100 us (vddd_late) | one SW line high, VOUT within 1 % | 1 line, 0 % | | | met |
+| buffer gain error over 0.75 to 1.32 V at 3.0 V (buffer) | 0.1 % | | 0.0016 | 0.011 | met |
+| level-shifter wake state and delay (lvlshift) | wake 1, 10 ns | 1, 2.66 | 1, 2.85 | 1, 2.73 | met |
+| resistor models keep TC and noise (resistors) | see signoff/katslope.toml | met | | | met |
 
 The typical sweep of every code (doc/vout_vs_temperature.png, drawn by `make` from the sweep at tt):
 
 ![VOUT against temperature, codes 0 to 15, typical, schematic](doc/vout_vs_temperature.png)
 
-In the CI run the stability bench solved codes 0 to 13 at tt and stopped at the operating point of code 14, so it printed no margin. The margins in parentheses and the noise at tt come from `signoff sim` runs of the same benches on the ladder taps before the last `make taps` (schematic, tt), and are not figures of this version.
+The sweep, stability, psrr and noise benches run in two passes (benches/twopass.tcl). A power-up transient of the whole circuit at the corner runs through the codes, and its settled node voltages become the nodesets from which each code's operating point is solved, with ngspice's transient fallback switched off. Each code is swept from the corner temperature up to 125 C and down to -40 C in 2.5 C steps, and the 5 C grid of the figures is kept. doc/design_failures.md says why.
 
-Budget notes. The amplifier draws about 39 uA against its 15 uA share and the buffer 27 uA against 25 uA, while the whole circuit stays at 117.7 uA against the 160 uA limit. At slow and fast the AC and noise benches find no operating point yet, so those corners are open, and the slow sweep steps between neighbouring solutions; doc/design_failures.md has both.
+Budget notes. The amplifier draws about 39 uA against its 15 uA share and the buffer 27 uA against 25 uA, while the whole circuit stays at 117.6 uA against the 160 uA limit. CI takes longer than its 30 minute aim, and the 30 transient samples of the op bench are the largest part of it (about 100 core-minutes in the run above).
 
 
 ## Using the repository
 
-The leaf cells are xschem schematics in xschem/ (kat_ladder.sch is typed out by scripts/ladder.tcl from xschem/kat_ladder.taps, and the taps by scripts/design_taps.tcl), the levels above are SPICE in spice/, the decoder is rtl/kat_decode.sv, and the benches are plain ngspice decks in benches/ with their post scripts in benches/post/.
+The leaf cells are xschem schematics in xschem/ (kat_ladder.sch is typed out by scripts/ladder.tcl from xschem/kat_ladder.taps, and the taps by scripts/design_taps.tcl), the levels above are SPICE in spice/, the decoder is rtl/kat_decode.sv, and the benches are plain ngspice decks in benches/ with their post scripts in benches/post/. benches/twopass.tcl runs the decks that need an operating point of the whole circuit, from nodesets of benches/powerup.sp.
 
 | command | what it does |
 |---|---|
@@ -93,9 +95,10 @@ The leaf cells are xschem schematics in xschem/ (kat_ladder.sch is typed out by 
 | `make test` | the CI entry: netlists and decoder from source, the project's own tests (`tclsh tests/run.tcl`), then `signoff run` on every configuration in signoff/ |
 | `make taps` | redesigns the ladder taps from two whole-circuit sweeps at typical |
 | `make resistors`, `make choice` | the resistor benches of doc/port_notes.md |
+| `make crossings` | runs each block's shortest bench at the crossings of signoff/crossings/corners.toml (slow and cold, fast and hot at 3.0 V, hbt against res), outside CI; doc/crossings.md holds what they gave |
 | `make rules` | measures latch-up rule LU.b and the wide-line spacing rules on every build/layout/*.gds with layout/rules.py, in the top cell named after the file |
 
-`make test` is the test command. A whole run takes about 16 minutes on 8 cores (886 s in the run above), and .ci/run installs what the build needs from Debian (tcl, tcllib, gnuplot-nox) and calls it.
+`make test` is the test command. A whole run takes about 30 to 35 minutes on 8 cores (33 min 20 s in the run above), and .ci/run installs what the build needs from Debian (tcl, tcllib, gnuplot-nox) and calls it. The rule script's tests need the klayout module of /opt/eda/bin/python3, which the machine image provides.
 
 ## Sign-off
 

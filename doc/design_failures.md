@@ -119,3 +119,8 @@ Fix: the mirror is built from 10/8 units, four a branch, which keeps the remaind
 
 The first `make choice` run gave 270.3 uVrms at code 15 for rsil units and 256.0 uVrms for rhigh, against 220.5 uVrms for rppd, which looked like extra noise from the larger rsil strings. Its noise deck had left ngspice's transient fallback on. With rsil units Newton, gmin and source stepping all fail at tt, and the noise analysis then ran on the fallback's small-signal model (see "No operating point for AC and noise at slow and fast"). Rerun with a source breakdown, the fallback deck gave the bipolars 144 uVrms (28 % of the noise power) and the start-up circuit 52 uVrms, against 42 uVrms and under 1 uVrms from a DC solution. From a DC solution every type gives 220 uVrms with the same shares, and the density has no peak.
 Fix: the choice script runs a power-up transient of code 15 first (supplies and code pins ramped over 10 us, gear, trtol=1), writes its final node voltages with wrnodev, and reads them back as nodesets of the noise deck, which switches the fallback off. It also prints the noise shares by block.
+
+## Stability operating point with rsil units at fast
+
+With rsil units and the taps that `make taps` fitted to them, a clean-clone CI run met every row at every corner except the phase margins at fast, where the operating point of code 13 in the stability bench failed direct Newton, gmin stepping and source stepping from its nodesets. A one-off rerun of that code with rshunt at 1 TOhm reached the point by dynamic gmin stepping in all four AC runs, as did a rerun with the default solver instead of KLU.
+Fix: not settled. rppd stays the unit of this version, and the resistor type stays open in signoff/pending until a whole run with rsil passes.
