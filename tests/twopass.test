@@ -34,29 +34,29 @@ test schedule-3 {samples fall just before each code edge} -body {
 # RAW FILES
 
 test raw-1 {names and points of an ASCII raw file} -body {
-    lassign [twopass::readRaw [case twopass_small.raw]] names points
+    lassign [twopass::readRaw [case twopass_small_raw.txt]] names points
     list $names [lindex $points 2]
 } -result {{time v(xdut.va) v(xdut.vb)} {2.000000000000000e-05 7.200000000000000e-01 7.300000000000000e-01}}
 
 test raw-2 {fewer values than the announced points fail} -body {
-    twopass::readRaw [case twopass_short.raw]
+    twopass::readRaw [case twopass_short_raw.txt]
 } -returnCodes error -match glob -result {*3 points, 4 announced}
 
 test raw-3 {a value that is not a number fails} -body {
-    twopass::readRaw [case twopass_nan.raw]
+    twopass::readRaw [case twopass_nan_raw.txt]
 } -returnCodes error -match glob -result {*'nan' is not a number}
 
 test raw-5 {only the points at the asked times are kept} -body {
-    lassign [twopass::readRaw [case twopass_small.raw] {1e-05} 1e-9] names points
+    lassign [twopass::readRaw [case twopass_small_raw.txt] {1e-05} 1e-9] names points
     lmap point $points {lindex $point 1}
 } -result {7.000000000000000e-01}
 
 test raw-6 {a value line with two words fails} -body {
-    twopass::readRaw [case twopass_garbled.raw]
+    twopass::readRaw [case twopass_garbled_raw.txt]
 } -returnCodes error -match glob -result {*unreadable value line*}
 
 test raw-4 {a missing file fails} -body {
-    twopass::readRaw [case twopass_missing.raw]
+    twopass::readRaw [case twopass_missing_raw.txt]
 } -returnCodes error -match glob -result {*no such file}
 
 # NODESETS
