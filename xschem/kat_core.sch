@@ -94,7 +94,7 @@ C {lab_pin.sym} 20 570 0 1 {name=l61 lab=VA}
 C {lab_pin.sym} -20 600 0 0 {name=l62 lab=VA}
 C {lab_pin.sym} 20 630 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=R2[19:0] w=1e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 200 600 0 0 {name=R2[19:0] w=0.5e-6 l=42.035e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 570 0 0 {name=l65 lab=VB,N2[0:18]}
 C {lab_pin.sym} 200 630 0 0 {name=l66 lab=N2[0:18],E2}
 C {sg13g2_pr/npn13G2.sym} 400 600 0 0 {name=Q2[71:0] model=npn13G2 spiceprefix=X Nx=1
