@@ -11,7 +11,7 @@ katslope carries the switched-resistor PTAT reference generator of Y.-C. Tai, "O
 | npn13G2 self-heating as in the kit's card | selft=0 on every npn13G2 instance | Each unit dissipates under 1 uW (under 10 mK of self-heating), and the card's thermal node stopped the DC solve of the whole circuit. |
 | 3.3 V devices of the 0.18 um process | sg13_hv MOS on a 3.0 to 3.6 V supply | The output reaches 1.3 V and IR3 about 1.8 V, which the 1.2 V core devices cannot hold. |
 | 16 slopes from 0.145 to 2.4 mV/C in 0.14 mV/C steps, meeting at 1 V near 1 C | 16 slopes of 0.5 + 0.1 x code mV/C, meeting at 1.00 V at 27 C | The specification of katslope. |
-| p+ polysilicon resistors, R1, R2 and R3 of free values | one unit resistor (rppd, 1 um by 2 um) for R1a, R1b, R2 and R3, R2 twenty units | Ratios of identical units cancel the kit's non-zero mismatch mean and rppd's end-resistance coefficient. Twenty units in R2 let beta move in steps of 0.05, which keeps the tap rounding under 0.003 mV/C. |
+| p+ polysilicon resistors, R1, R2 and R3 of free values | one unit resistor (rsil, 0.5 um by 42.035 um) for R1a, R1b, R2 and R3, R2 twenty units | rsil gives the straightest output of the kit's three poly resistors (see below). Ratios of identical units cancel the kit's non-zero mismatch mean and the resistor's own temperature coefficient. Twenty units in R2 let beta move in steps of 0.05, which keeps the tap rounding under 0.003 mV/C. |
 | simple PMOS mirror M1, M3, M5 | cascoded mirror with its own uncascoded bias copy, in 10/8 hv PMOS units (four a branch for M1, M3, M5 and the bias outputs M7 and M9, one for the bias copy M11) | Mirror output resistance enters the slope error, and a cascoded bias copy can rest at zero current. M1 against M3 sets the Q1:Q2 current ratio, which moves dVBE by about 26 mV for each unit of relative error, so each branch has four times the area of a 20/4 device (half its sigma(VT)), and the units let M1 and M3 be interdigitated. |
 | R1 and R3 values switched in pairs by 15 um switches | R1a and R1b strings with taps shorted to VSS by 10/0.45 switches; R3 string with a Kelvin tap to VTAP through 2/0.45 switches | The R3 switch carries no DC current, so its resistance and its drift leave the output. |
 | no start-up circuit described | kat_startup senses a unit npn13G2 on VA and kicks VG until Q1 runs | The current-mode core also rests with current in R1a and R1b and none in the bipolars. |
@@ -59,4 +59,4 @@ The noise does not depend on the resistor type. In that run every type gave the 
 
 In one-off runs of the same netlists, the density falls as flicker noise from about 57 uV/rtHz at 1 Hz to a corner near 4 kHz, stays near 550 nV/rtHz up to the R3 x CF pole (about 85 kHz at tt) and then rolls off. It has no peak. One-off loop-gain runs at tt gave the core loop 111 deg of phase margin with rsil strings and 113 deg with rppd, so the larger capacitance of the rsil strings hardly moves it. At the slow corner, one-off runs outside CI (nodesets from a power-up transient, both types on their own taps) gave 186.8 uVrms for rsil and 189.5 uVrms for rppd, against the 250 uVrms limit.
 
-rsil is the straightest, by about 0.3 mV, and every type meets the 4 mV limit and the 1.5 mV stretch row. We keep rppd in this version because the rsil body area alone takes most of the 0.04 mm2 target for the core, amplifier and ladder. Note also that rsil's R3 rises by 65 % from -40 to 125 C, so R3 x CF at code 15 is longest at 125 C with rsil units (3.1 us at slow, against 2.2 us with rppd), which is where a larger CF would cost start-up time. The choice stays open in signoff/pending.
+rsil is the straightest, by about 0.3 mV, and every type meets the 4 mV limit and the 1.5 mV stretch row. Its noise equals rppd's, so we use rsil for R2 and every ladder unit, and `make taps` refitted the taps to it (1,588 ladder units and 20 in R2). The cost is area, because the rsil body takes most of the 0.04 mm2 target for the core, amplifier and ladder, and that target is no limit of the specification. Note also that rsil's R3 rises by 65 % from -40 to 125 C, so R3 x CF at code 15 is longest at 125 C (3.1 us at slow, against 2.2 us with rppd), which is where a larger CF would cost start-up time.
