@@ -41,9 +41,11 @@ Ibuffer_inject 0 buffer_node dc 0 ac 0
 * OPERATING POINT
 * Every AC analysis solves its own operating point. optran switches off
 * ngspice's transient fallback, so a point that Newton, gmin or source
-* stepping cannot reach from the nodesets ends the run. keepopinfo keeps each
-* operating point for the core check.
-.option klu keepopinfo
+* stepping cannot reach from the nodesets ends the run. rshunt (1 TOhm from
+* every node) let gmin stepping reach code 13 at fast with rsil units, where
+* every method failed without it. keepopinfo keeps each operating point for
+* the core check.
+.option klu rshunt=1e12 keepopinfo
 .csparam code = {code}
 
 .control
