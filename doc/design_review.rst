@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of katslope was read against the specification before any circuit was drawn, by reviewers who had no part in it, and the plan was then changed. A second reading of the plan added one case on how the mismatch rows are judged, and a reading of the whole circuit at every corner added rows 12 to 15. The table keeps each failing case, the fix, and the test or run that covers it, with its result where it has run. Every result is from the schematic. A figure comes from the clean-clone CI run of ``make test`` on commit a4b40e9 unless it says otherwise; the others come from ``signoff sim signoff/katslope.toml BENCH --corner CORNER`` or from the make target named.
+The plan of katslope was read against the specification before any circuit was drawn, by reviewers who had no part in it, and the plan was then changed. A second reading of the plan added one case on how the mismatch rows are judged, and a reading of the whole circuit at every corner added rows 12 to 15. The table keeps each failing case, the fix, and the test or run that covers it, with its result where it has run. Every result is from the schematic. A figure comes from the clean-clone CI run of ``make test`` on commit a5672d5 unless it says otherwise; the others come from ``signoff sim signoff/katslope.toml BENCH --corner CORNER`` or from the make target named.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan of katslope was read against the specification before any circuit was d
      - One npn13G2 at Q1 and eight at Q2: the kit draws one 10 % area sigma per instance, so the bipolars alone move VOUT by about 119 mV at 3 sigma at code 15.
      - serious
      - Q1 nine units and Q2 72 units, each a separate instance.
-     - core_mismatch bench (30 samples, 27 C), sigma of VBE1 - VBE2: 0.683 mV at tt with the core mirror in 10/8 units, met (1.018 mV with the 20/4 mirror). Over 100 samples, run once outside CI, it reads 0.986 mV, and the kit's 10 % area sigma alone predicts 0.94 mV, so the margin is thin. op bench rows vout27_low and vout27_high: 0.955 V and 1.045 V at tt, 30 samples, met.
+     - core_mismatch bench (30 samples, 27 C), sigma of VBE1 - VBE2: 0.683 mV at tt with the core mirror in 10/8 units, met (1.018 mV with the 20/4 mirror). Over 100 samples, run once outside CI, it reads 0.986 mV, and the kit's 10 % area sigma alone predicts 0.94 mV, so the margin is thin. op bench rows vout27_low and vout27_high: 0.953 V and 1.047 V at tt, 30 samples, met.
    * - 2
      - First-order alpha and beta leave slopes up to 0.2 mV/C off, because of the card's TNF and the resistor setting the current.
      - serious
      - Taps fitted from VBE(T) and dVBE(T) of the core branch with the chosen resistor, rounded to whole units, corrected once from a whole-circuit sweep.
-     - tests/taps.test (known alpha and beta, rounding, garbled input): passes in ``make unit``. sweep: slope_err_mv_per_c 0.0031 mV/C at tt, 0.018 mV/C at slow and 0.011 mV/C at fast, met.
+     - tests/taps.test (known alpha and beta, rounding, garbled input): passes in ``make unit``. sweep: slope_err_mv_per_c 0.0022 mV/C at tt, 0.013 mV/C at slow and 0.0077 mV/C at fast, met.
    * - 3
      - A check of the bipolar current within 50 % of nominal rejects a working core at slow, -40 C and at fast, 125 C.
      - serious
@@ -31,7 +31,7 @@ The plan of katslope was read against the specification before any circuit was d
      - A second state with current in R1a and R1b but none in the bipolars survives a start-up that senses VG or the mirror current.
      - serious
      - kat_startup senses a unit npn13G2 on VA and kicks VG until Q1 runs, and draws under 10 nA afterwards.
-     - startup bench (codes 0 and 15): at most 8.2 us at tt, 9.4 us at slow and 6.8 us at fast, each at -40, 27 and 125 C, met. startup_state bench from VA = VB = 0.62 V with 30 samples: 7.0 to 7.3 us at tt and 7.7 to 8.2 us at slow over the 30 samples, met. brownout bench: 5.9 us at tt and 5.5 us at slow, met.
+     - startup bench (codes 0 and 15): at most 10.7 us at tt, 12.0 us at slow and 8.5 us at fast, each at -40, 27 and 125 C, met. startup_state bench from VA = VB = 0.62 V with 30 samples: 7.4 to 7.7 us at tt and 6.9 to 7.4 us at slow over the 30 samples, met. brownout bench: 6.0 us at tt and 1.3 us at slow, met.
    * - 5
      - A buffer input range of 0.85 to 1.20 V leaves 4 mV at code 15 and 125 C, and nothing at 2 sigma.
      - serious
@@ -41,7 +41,7 @@ The plan of katslope was read against the specification before any circuit was d
      - slope_error had no budget; the hbt and res crossings move code 0 by up to -0.052 mV/C, and the locked corners never show it.
      - serious
      - Slope-error budget added; M1, M3 and M5 cascoded; crossings run once outside CI.
-     - sweep: 0.0031 mV/C at tt, 0.018 mV/C at slow and 0.011 mV/C at fast. The crossing corners and ``make crossings`` exist (doc/crossings.md), but no run is recorded for this version, so they stay in signoff/pending.
+     - sweep: 0.0022 mV/C at tt, 0.013 mV/C at slow and 0.0077 mV/C at fast. The crossing corners and ``make crossings`` exist (doc/crossings.md), but no run is recorded for this version, so they stay in signoff/pending.
    * - 7
      - R2 drawn apart from the ladder unit breaks the cancellation of the kit's mismatch mean and of rppd's end-resistance coefficient.
      - minor
@@ -51,12 +51,12 @@ The plan of katslope was read against the specification before any circuit was d
      - The amplifier bias falls to 0.37 of its code-0 value at code 15, slow, and its noise then breaks the noise budget.
      - minor
      - At least 2 uA per amplifier input device at code 15, slow, -40 C; CF about 12 pF.
-     - noise bench at slow, code 15, with each source's share: 172.5 uVrms, met. startup bench at slow: at most 9.4 us, the later of codes 0 and 15.
+     - noise bench at slow, code 15, with each source's share: 171.7 uVrms, met. startup bench at slow: at most 12.0 us, the later of codes 0 and 15.
    * - 9
      - The line-deviation shares were added as root-sum-square although they are fixed curve shapes.
      - minor
      - Shares added linearly to 1.0 mV; the resistor type chosen by a bench.
-     - resistor-choice bench at codes 7 and 8: rsil 0.41 and 0.51 mV, rppd 0.69 and 0.78 mV, rhigh 1.32 and 1.40 mV, with equal noise for all three once the noise deck left the transient fallback; the switch to rsil is listed in signoff/pending. sweep, line_dev_mv: 0.725 mV at tt, 0.729 mV at slow and 0.758 mV at fast, met.
+     - resistor-choice bench at codes 7 and 8: rsil 0.41 and 0.51 mV, rppd 0.69 and 0.78 mV, rhigh 1.32 and 1.40 mV, with equal noise for all three once the noise deck left the transient fallback; rsil is used. sweep, line_dev_mv: 0.445 mV at tt, 0.471 mV at slow and 0.457 mV at fast, met.
    * - 10
      - With VDDD absent or late, the symmetric level shifters keep a random pattern, so VTAP floats or R3 taps are shorted.
      - minor
@@ -66,22 +66,22 @@ The plan of katslope was read against the specification before any circuit was d
      - The rows vout27_low and vout27_high take the extreme over the codes before the statistics. A 2.5 mV sigma error in dVBE gives code 15 a 3-sigma range of 0.892 to 1.108 V, yet the minimum over codes has a mean - 3 sigma of 0.907 V and passes.
      - serious
      - The op bench prints VOUT for every code, and the rows vout27_code0 to vout27_code15 hold each code's own mean - 3 sigma and mean + 3 sigma to 0.9 V and 1.1 V.
-     - op bench at tt with 30 samples: every code within 0.948 to 1.047 V, code 15 worst low (0.948 V), met.
+     - op bench at tt with 30 samples: every code within 0.949 to 1.050 V, met.
    * - 12
      - At slow, the eleven codes whose first sweep point came from ngspice's transient fallback zig-zag by 2 to 4 mV in dVBE between neighbouring 5 C points and read 22 to 28 mV of line deviation, while VA - VB stays smooth. At fast, codes 1 and 4 fell back and read 3.1 and 4.2 mV.
      - serious
      - No operating point comes from the fallback. The sweep, stability, psrr and noise benches take nodesets from a power-up transient of the whole circuit (benches/twopass.tcl), refuse the fallback, and fail when Newton, gmin or source stepping cannot reach the point. Each code is swept both ways from the corner temperature in 2.5 C steps.
-     - sweep bench at tt, slow and fast: line deviation at codes 7 and 8 of 0.725, 0.729 and 0.758 mV; sweep_kink row (largest second difference over every code, 0.5 mV) 0.203 mV at tt, 0.121 mV at slow and 0.080 mV at fast; met. No log of a judged run holds "Transient op started", because benches/twopass.tcl fails on that line. tests/twopass.test and tests/netlist.test: pass.
+     - sweep bench at tt, slow and fast: line deviation at codes 7 and 8 of 0.445, 0.471 and 0.457 mV; sweep_kink row (largest second difference over every code, 0.5 mV) 0.193 mV at tt, 0.121 mV at slow and 0.097 mV at fast; met. No log of a judged run holds "Transient op started", because benches/twopass.tcl fails on that line. tests/twopass.test and tests/netlist.test: pass.
    * - 13
      - No phase margin at any corner and no noise at slow was measured, for the same reason.
      - serious
      - As in row 12.
-     - stability bench, every code: core loop 99.7 deg at tt, 99.1 deg at slow and 98.7 deg at fast, buffer loop 80.7, 86.6 and 72.7 deg; noise bench at slow, code 15: 172.5 uVrms; all met. psrr bench at every corner: 36.2, 35.3 and 37.1 dB, against the 45 dB stretch row.
+     - stability bench, every code: core loop 98.8 deg at tt, 101.1 deg at slow and 94.4 deg at fast, buffer loop 80.9, 86.8 and 74.3 deg; noise bench at slow, code 15: 171.7 uVrms; all met. psrr bench at every corner: 36.1, 36.3 and 35.7 dB, against the 45 dB stretch row.
    * - 14
      - The locked line-deviation row looks at codes 7 and 8 only, so the corrupted code 4 at fast passed unseen, and the deviation grows with the code (0.1 mV at code 2, 1.48 mV at code 15, tt).
      - minor
      - A project row holds the largest line deviation over all 16 codes to the specification's 4 mV at every corner.
-     - sweep bench, line_deviation_all: 1.477 mV at tt, 1.452 mV at slow and 1.615 mV at fast, met.
+     - sweep bench, line_deviation_all: 1.319 mV at tt, 1.309 mV at slow and 1.455 mV at fast, met.
    * - 15
      - An own least-squares fit of the typical sweep, a 1 C grid and supply steps of 3.0 V and 3.6 V agree with the project's figures where the operating point was good.
      - none

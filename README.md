@@ -6,7 +6,7 @@ It ports the switched-resistor PTAT reference generator of Y.-C. Tai, "On-chip T
 
     VOUT = (R3/R1) VBE + (R3/R2) dVBE,   dVBE = nf kT/q ln 8
 
-Every resistor is a whole number of one rppd unit, so only ratios of identical units appear. doc/port_notes.md lists every change from the thesis and its reason.
+Every resistor is a whole number of one rsil unit, so only ratios of identical units appear. doc/port_notes.md lists every change from the thesis and its reason.
 
 ## Block diagram
 
@@ -41,23 +41,23 @@ Every resistor is a whole number of one rppd unit, so only ratios of identical u
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet) and was made by one run of `.ci/run` (`make test`) on a fresh clone of commit a4b40e9, with an empty HOME, on 8 cores. It ended in SIGNOFF OPEN with 51 of 52 specification items met, and its wall time was 33 min 20 s while other simulations shared the cores. The commits after a4b40e9 change no bench, cell or configuration that CI runs. Rows marked open are listed, with their reasons, in signoff/pending.
+Every figure below is from the schematic netlists (no layout is drawn yet) and was made by one run of `.ci/run` (`make test`) on a fresh clone of commit a5672d5, with an empty HOME, on 8 cores. It ended in SIGNOFF OPEN with 51 of 52 specification items met, and its wall time was 35 min 25 s. The commits after it change only documents, test-input names and the wording of signoff/pending. Rows marked open are listed, with their reasons, in signoff/pending.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | monotonic steps (sweep) | 15 | 15 | | | met |
-| slope error (sweep) | 0.05 mV/C | 0.0031 | 0.018 | 0.011 | met |
-| line deviation, codes 7 and 8 (sweep) | 4 mV (stretch 1.5) | 0.725 | 0.729 | 0.758 | met, stretch met |
-| adjacent step over mean step (sweep) | 0.5 to 1.5 | 0.969 to 1.040 | 0.969 to 1.041 | 0.969 to 1.039 | met |
-| VOUT at 27 C, lowest code, mean - 3 sigma (op, 30 samples) | 0.9 V | 0.955 | | | met |
-| VOUT at 27 C, highest code, mean + 3 sigma (op, 30 samples) | 1.1 V | 1.045 | | | met |
-| VOUT at 27 C, each code, mean -/+ 3 sigma (op, 30 samples) | 0.9 to 1.1 V | 0.948 to 1.047 | | | met |
-| supply current, worst code (op) | 160 uA | 117.6 | | | met |
-| phase margin, core loop, every code (stability) | 50 deg | 99.7 | 99.1 | 98.7 | met |
-| phase margin, buffer loop, every code (stability) | 50 deg | 80.7 | 86.6 | 72.7 | met |
-| start-up settling after a 10 us ramp, worst of -40/27/125 C (startup) | 20 us | 8.2 | 9.4 | 6.8 | met |
-| output noise, code 15, 1 Hz to 1 MHz (noise) | 250 uVrms at slow | | 172.5 | | met |
-| PSRR at 1 kHz, worst code (psrr) | 45 dB, stretch | 36.2 | 35.3 | 37.1 | stretch, missed |
+| slope error (sweep) | 0.05 mV/C | 0.0022 | 0.013 | 0.0077 | met |
+| line deviation, codes 7 and 8 (sweep) | 4 mV (stretch 1.5) | 0.445 | 0.471 | 0.457 | met, stretch met |
+| adjacent step over mean step (sweep) | 0.5 to 1.5 | 0.969 to 1.026 | 0.969 to 1.026 | 0.968 to 1.025 | met |
+| VOUT at 27 C, lowest code, mean - 3 sigma (op, 30 samples) | 0.9 V | 0.953 | | | met |
+| VOUT at 27 C, highest code, mean + 3 sigma (op, 30 samples) | 1.1 V | 1.047 | | | met |
+| VOUT at 27 C, each code, mean -/+ 3 sigma (op, 30 samples) | 0.9 to 1.1 V | 0.949 to 1.050 | | | met |
+| supply current, worst code (op) | 160 uA | 115.3 | | | met |
+| phase margin, core loop, every code (stability) | 50 deg | 98.8 | 101.1 | 94.4 | met |
+| phase margin, buffer loop, every code (stability) | 50 deg | 80.9 | 86.8 | 74.3 | met |
+| start-up settling after a 10 us ramp, worst of -40/27/125 C (startup) | 20 us | 10.7 | 12.0 | 8.5 | met |
+| output noise, code 15, 1 Hz to 1 MHz (noise) | 250 uVrms at slow | | 171.7 | | met |
+| PSRR at 1 kHz, worst code (psrr) | 45 dB, stretch | 36.1 | 36.3 | 35.7 | stretch, missed |
 | model against transistors (model) | 2 mV | not built | | | open |
 | decoder bench and reset test (logic) | 0 | 0 and 0 | | | met |
 | decoder flow: violations, slack (flow) | 0, 0 ns | 0, 0.162 ns | | | met |
@@ -66,13 +66,13 @@ The project's own rows, from the same run:
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| line deviation, worst of all 16 codes (line_deviation_all) | 4 mV | 1.477 | 1.452 | 1.615 | met |
-| largest second difference of VOUT, every code (sweep_kink) | 0.5 mV | 0.203 | 0.121 | 0.080 | met |
+| line deviation, worst of all 16 codes (line_deviation_all) | 4 mV | 1.319 | 1.309 | 1.455 | met |
+| largest second difference of VOUT, every code (sweep_kink) | 0.5 mV | 0.193 | 0.121 | 0.097 | met |
 | sigma of VBE1 - VBE2, core at 27 C, 30 samples (core_mismatch) | 1.0 mV | 0.683 | | | met |
-| recovery from VA = VB = 0.62 V, 30 samples (startup_state) | 20 us | 7.3 | 8.2 | | met |
-| recovery after VDDA 3.0 to 1.0 to 3.0 V (brownout) | 20 us | 5.9 | 5.5 | | met |
+| recovery from VA = VB = 0.62 V, 30 samples (startup_state) | 20 us | 7.7 | 7.4 | | met |
+| recovery after VDDA 3.0 to 1.0 to 3.0 V (brownout) | 20 us | 6.0 | 1.3 | | met |
 | VDDD held at 0 for 100 us (vddd_late) | one SW line high, VOUT within 1 % | 1 line, 0 % | | | met |
-| buffer gain error over 0.75 to 1.32 V at 3.0 V (buffer) | 0.1 % | | 0.0016 | 0.011 | met |
+| buffer gain error over 0.75 to 1.32 V at 3.0 V (buffer) | 0.1 % | | 0.0025 | 0.0076 | met |
 | level-shifter wake state and delay (lvlshift) | wake 1, 10 ns | 1, 2.66 | 1, 2.85 | 1, 2.73 | met |
 | resistor models keep TC and noise (resistors) | see signoff/katslope.toml | met | | | met |
 
@@ -82,7 +82,7 @@ The typical sweep of every code (doc/vout_vs_temperature.png, drawn by `make` fr
 
 The sweep, stability, psrr and noise benches run in two passes (benches/twopass.tcl). A power-up transient of the whole circuit at the corner runs through the codes, and its settled node voltages become the nodesets from which each code's operating point is solved, with ngspice's transient fallback switched off. Each code is swept from the corner temperature up to 125 C and down to -40 C in 2.5 C steps, and the 5 C grid of the figures is kept. doc/design_failures.md says why.
 
-Budget notes. The amplifier draws about 39 uA against its 15 uA share and the buffer 27 uA against 25 uA, while the whole circuit stays at 117.6 uA against the 160 uA limit. CI takes longer than its 30 minute aim, and the 30 transient samples of the op bench are the largest part of it (about 100 core-minutes in the run above).
+Budget notes. The amplifier draws about 39 uA against its 15 uA share and the buffer 27 uA against 25 uA, while the whole circuit stays at 115.3 uA against the 160 uA limit. The rsil strings of R2 and the ladder take about 34,000 um2 of resistor body, most of the 0.04 mm2 area target for the core, amplifier and ladder. CI takes longer than its 30 minute aim, and the 30 transient samples of the op bench are the largest part of it (about 100 core-minutes in the run of the rppd version before it).
 
 
 ## Using the repository
@@ -98,7 +98,7 @@ The leaf cells are xschem schematics in xschem/ (kat_ladder.sch is typed out by 
 | `make crossings` | runs each block's shortest bench at the crossings of signoff/crossings/corners.toml (slow and cold, fast and hot at 3.0 V, hbt against res), outside CI; doc/crossings.md holds what they gave |
 | `make rules` | measures latch-up rule LU.b and the wide-line spacing rules on every build/layout/*.gds with layout/rules.py, in the top cell named after the file |
 
-`make test` is the test command. A whole run takes about 30 to 35 minutes on 8 cores (33 min 20 s in the run above), and .ci/run installs what the build needs from Debian (tcl, tcllib, gnuplot-nox) and calls it. The rule script's tests need the klayout module of /opt/eda/bin/python3, which the machine image provides.
+`make test` is the test command. A whole run takes about 35 minutes on 8 cores (35 min 25 s in the run above), and .ci/run installs what the build needs from Debian (tcl, tcllib, gnuplot-nox) and calls it. The rule script's tests need the klayout module of /opt/eda/bin/python3, which the machine image provides.
 
 ## Sign-off
 

@@ -123,4 +123,4 @@ Fix: the choice script runs a power-up transient of code 15 first (supplies and 
 ## Stability operating point with rsil units at fast
 
 With rsil units and the taps that `make taps` fitted to them, a clean-clone CI run met every row at every corner except the phase margins at fast, where the operating point of code 13 in the stability bench failed direct Newton, gmin stepping and source stepping from its nodesets. A one-off rerun of that code with rshunt at 1 TOhm reached the point by dynamic gmin stepping in all four AC runs, as did a rerun with the default solver instead of KLU.
-Fix: not settled. rppd stays the unit of this version, and the resistor type stays open in signoff/pending until a whole run with rsil passes.
+Fix: rshunt=1e12 in the stability deck. The next clean-clone CI run (commit a5672d5) met both phase margins at every code and corner.
