@@ -7,13 +7,15 @@ export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= /opt/eda/bin/python3
 export KLAYOUT_PYTHON
 CELLS := $(basename $(notdir $(wildcard xschem/kat_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/kat_*.tcl))
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test unit signoff rules sweep-plot taps resistors choice crossings clean
+.PHONY: all netlists layout test unit signoff rules sweep-plot taps resistors choice crossings clean
 
 all: netlists sweep-plot
 
@@ -27,6 +29,15 @@ build/xschem/%.spice: xschem/%.sch
 
 build/kat_decode.spice build/kat_decode.v: rtl/kat_decode.sv scripts/synth_decode.tcl
 	yosys -q -c scripts/synth_decode.tcl
+
+# LAYOUT
+# Each script runs from the project root and writes build/layout/CELL.gds only.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "magic wrote no layout for $<"; exit 1; }
 
 # UNIT TESTS AND SIGN-OFF
 test: netlists unit signoff
