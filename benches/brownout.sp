@@ -27,11 +27,10 @@ Rload vout 0 50k
 * too small in Q1 a few us into the ramp; a tighter truncation limit runs it.
 .options method=gear reltol=1e-4 trtol=1
 .control
-save v(vout) v(xdut.xloops.va) v(xdut.xloops.xref.xcore.e2) @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+save v(vout) v(xdut.xloops.va) v(xdut.xloops.xref.xcore.e2) v(xdut.xloops.vb)
 tran 100n 120u uic
-let q1_branch = @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids]
-let q2_branch = @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+let loop_error = v(xdut.xloops.va) - v(xdut.xloops.vb)
 let dvbe = v(xdut.xloops.va) - v(xdut.xloops.xref.xcore.e2)
-wrdata brownout.txt v(vout) dvbe q1_branch q2_branch
+wrdata brownout.txt v(vout) dvbe loop_error
 .endc
 .end

@@ -32,19 +32,17 @@ Rload out 0 50k
 
 .options method=gear reltol=1e-4
 .control
-save v(inp) v(out) v(va) v(xref.xcore.e2) @n.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+save v(inp) v(out) v(va) v(xref.xcore.e2) v(vb)
 tran 100n 280u uic
-let q1_branch = @n.xref.xcore.xmc1.nsg13_hv_pmos[ids]
-let q2_branch = @n.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+let loop_error = v(va) - v(vb)
 let dvbe = v(va) - v(xref.xcore.e2)
-echo "input output dvbe q1_branch q2_branch" > buffer.txt
+echo "input output dvbe loop_error" > buffer.txt
 foreach moment 39e-6 59e-6 79e-6 99e-6 119e-6 139e-6 159e-6 179e-6 199e-6 219e-6 239e-6 259e-6 279e-6
   meas tran input_at find v(inp) at=$moment
   meas tran output_at find v(out) at=$moment
   meas tran dvbe_at find dvbe at=$moment
-  meas tran q1_at find q1_branch at=$moment
-  meas tran q2_at find q2_branch at=$moment
-  echo "$&input_at $&output_at $&dvbe_at $&q1_at $&q2_at" >> buffer.txt
+  meas tran loop_at find loop_error at=$moment
+  echo "$&input_at $&output_at $&dvbe_at $&loop_at" >> buffer.txt
 end
 .endc
 .end

@@ -23,11 +23,10 @@ Rload vout 0 50k
 
 .options method=gear reltol=1e-4
 .control
-save v(vout) v(va) v(xref.xcore.e2) @n.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+save v(vout) v(va) v(xref.xcore.e2) v(vb)
 tran 100n 40u uic
-let q1_branch = @n.xref.xcore.xmc1.nsg13_hv_pmos[ids]
-let q2_branch = @n.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+let loop_error = v(va) - v(vb)
 let dvbe = v(va) - v(xref.xcore.e2)
-wrdata core_mismatch.txt v(vout) dvbe q1_branch q2_branch
+wrdata core_mismatch.txt v(vout) dvbe loop_error
 .endc
 .end

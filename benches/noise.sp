@@ -35,7 +35,7 @@ Rload vout 0 50k
 .control
 set strict_errorhandling
 optran 1 1 1 0 1u 0
-save all @n.xdut.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+save all
 noise v(vout) vvdda dec 20 1 1meg 1
 
 * integrated noise of every source, 1 Hz to 1 MHz
@@ -46,7 +46,8 @@ print all > noise_sources.txt
 setplot previous
 setplot previous
 let dvbe = v(xdut.va) - v(xdut.xref.xcore.e2)
-echo "dvbe q1_branch q2_branch" > noise_core.txt
-echo "$&dvbe $&@n.xdut.xref.xcore.xmc1.nsg13_hv_pmos[ids] $&@n.xdut.xref.xcore.xmc3.nsg13_hv_pmos[ids]" >> noise_core.txt
+let loop_error = v(xdut.va) - v(xdut.vb)
+echo "dvbe loop_error" > noise_core.txt
+echo "$&dvbe $&loop_error" >> noise_core.txt
 .endc
 .end

@@ -34,13 +34,12 @@ Rload vout 0 50k
 .control
 * no transient fallback for the operating point
 optran 1 1 1 0 1u 0
-save v(vout) v(xdut.xloops.va) v(xdut.xloops.xref.xcore.e2) i(vvdda) i(vvddd) @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+save v(vout) v(xdut.xloops.va) v(xdut.xloops.xref.xcore.e2) i(vvdda) i(vvddd) v(xdut.xloops.vb)
 tran 20n 265u 0 100n
-let q1_branch = @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids]
-let q2_branch = @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+let loop_error = v(xdut.xloops.va) - v(xdut.xloops.vb)
 let dvbe = v(xdut.xloops.va) - v(xdut.xloops.xref.xcore.e2)
 let supply = -i(vvdda) - i(vvddd)
-echo "code vout dvbe q1_branch q2_branch supply" > op_codes.txt
+echo "code vout dvbe loop_error supply" > op_codes.txt
 
 * code k holds until 40 us + k x 15 us; average its last 2 us
 let code = 0
@@ -49,10 +48,9 @@ while code < 16
   let window_start = window_end - 2u
   meas tran vout_at avg v(vout) from=$&window_start to=$&window_end
   meas tran dvbe_at avg dvbe from=$&window_start to=$&window_end
-  meas tran q1_at avg q1_branch from=$&window_start to=$&window_end
-  meas tran q2_at avg q2_branch from=$&window_start to=$&window_end
+  meas tran loop_at avg loop_error from=$&window_start to=$&window_end
   meas tran supply_at avg supply from=$&window_start to=$&window_end
-  echo "$&code $&vout_at $&dvbe_at $&q1_at $&q2_at $&supply_at" >> op_codes.txt
+  echo "$&code $&vout_at $&dvbe_at $&loop_at $&supply_at" >> op_codes.txt
   let code = code + 1
 end
 .endc

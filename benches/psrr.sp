@@ -33,7 +33,7 @@ Rload vout 0 50k
 .csparam code = {code}
 
 .control
-save v(vout) v(vdda) v(xdut.va) v(xdut.xref.xcore.e2) @n.xdut.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+save v(vout) v(vdda) v(xdut.va) v(xdut.xref.xcore.e2) v(xdut.vb)
 set strict_errorhandling
 optran 1 1 1 0 1u 0
 ac lin 1 1k 1k
@@ -41,7 +41,8 @@ let rejection = -db(v(vout) / v(vdda))
 set rejection = "$&rejection"
 setplot previous
 let dvbe = v(xdut.va) - v(xdut.xref.xcore.e2)
-echo "code psrr_db dvbe q1_branch q2_branch" > psrr_code{$&code}.txt
-echo "$&code $rejection $&dvbe $&@n.xdut.xref.xcore.xmc1.nsg13_hv_pmos[ids] $&@n.xdut.xref.xcore.xmc3.nsg13_hv_pmos[ids]" >> psrr_code{$&code}.txt
+let loop_error = v(xdut.va) - v(xdut.vb)
+echo "code psrr_db dvbe loop_error" > psrr_code{$&code}.txt
+echo "$&code $rejection $&dvbe $&loop_error" >> psrr_code{$&code}.txt
 .endc
 .end

@@ -49,10 +49,10 @@ Ibuffer_inject 0 buffer_node dc 0 ac 0
 .csparam code = {code}
 
 .control
-save v(core_x) v(core_node) i(vcore_x) i(vcore_y) v(buffer_x) v(buffer_node) i(vbuffer_x) i(vbuffer_y) v(xdut.va) v(xdut.xref.xcore.e2) @n.xdut.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+save v(core_x) v(core_node) i(vcore_x) i(vcore_y) v(buffer_x) v(buffer_node) i(vbuffer_x) i(vbuffer_y) v(xdut.va) v(xdut.xref.xcore.e2) v(xdut.vb)
 set strict_errorhandling
 optran 1 1 1 0 1u 0
-echo "code dvbe q1_branch q2_branch" > stability_core{$&code}.txt
+echo "code dvbe loop_error" > stability_core{$&code}.txt
 foreach loop core buffer
   alter v{$loop}_inject acmag = 1
   ac dec 20 10 100meg
@@ -60,7 +60,8 @@ foreach loop core buffer
   alter v{$loop}_inject acmag = 0
   setplot previous
   let dvbe = v(xdut.va) - v(xdut.xref.xcore.e2)
-  echo "$&code $&dvbe $&@n.xdut.xref.xcore.xmc1.nsg13_hv_pmos[ids] $&@n.xdut.xref.xcore.xmc3.nsg13_hv_pmos[ids]" >> stability_core{$&code}.txt
+  let loop_error = v(xdut.va) - v(xdut.vb)
+  echo "$&code $&dvbe $&loop_error" >> stability_core{$&code}.txt
 
   alter i{$loop}_inject acmag = 1
   ac dec 20 10 100meg
@@ -68,7 +69,8 @@ foreach loop core buffer
   alter i{$loop}_inject acmag = 0
   setplot previous
   let dvbe = v(xdut.va) - v(xdut.xref.xcore.e2)
-  echo "$&code $&dvbe $&@n.xdut.xref.xcore.xmc1.nsg13_hv_pmos[ids] $&@n.xdut.xref.xcore.xmc3.nsg13_hv_pmos[ids]" >> stability_core{$&code}.txt
+  let loop_error = v(xdut.va) - v(xdut.vb)
+  echo "$&code $&dvbe $&loop_error" >> stability_core{$&code}.txt
 end
 .endc
 .end

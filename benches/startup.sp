@@ -35,13 +35,12 @@ foreach code 0 15
 
   * reset clears the save list, so the list follows it
   reset
-  save v(vout) v(xdut.xloops.va) v(xdut.xloops.xref.xcore.e2) @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+  save v(vout) v(xdut.xloops.va) v(xdut.xloops.xref.xcore.e2) v(xdut.xloops.vb)
   * 100 ns steps run 2.5 times faster than 20 ns and move settle_us by under 0.01 us
   tran 100n 50u uic
-  let q1_branch = @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids]
-  let q2_branch = @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+  let loop_error = v(xdut.xloops.va) - v(xdut.xloops.vb)
   let dvbe = v(xdut.xloops.va) - v(xdut.xloops.xref.xcore.e2)
-  wrdata startup_code{$code}.txt v(vout) dvbe q1_branch q2_branch
+  wrdata startup_code{$code}.txt v(vout) dvbe loop_error
   destroy all
 end
 .endc

@@ -38,11 +38,10 @@ XMhold_vb xdut.xloops.vb clamp hold 0 sg13_hv_nmos w=100u l=0.45u ng=10
 * Q1 as the clamps open; a tighter truncation error limit runs them.
 .options method=gear reltol=1e-4 trtol=1
 .control
-save v(vout) v(xdut.xloops.va) v(xdut.xloops.vb) v(xdut.xloops.xref.xcore.e2) @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+save v(vout) v(xdut.xloops.va) v(xdut.xloops.vb) v(xdut.xloops.xref.xcore.e2)
 tran 100n 80u uic
-let q1_branch = @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids]
-let q2_branch = @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+let loop_error = v(xdut.xloops.va) - v(xdut.xloops.vb)
 let dvbe = v(xdut.xloops.va) - v(xdut.xloops.xref.xcore.e2)
-wrdata startup_state.txt v(vout) dvbe q1_branch q2_branch v(xdut.xloops.va) v(xdut.xloops.vb)
+wrdata startup_state.txt v(vout) dvbe loop_error v(xdut.xloops.va) v(xdut.xloops.vb)
 .endc
 .end

@@ -51,12 +51,11 @@ foreach stop 125 -40
   if $stop < 0
     let step = -2.5
   end
-  save v(vout) v(xdut.va) v(xdut.vb) v(xdut.xref.xcore.e2) @n.xdut.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+  save v(vout) v(xdut.va) v(xdut.vb) v(xdut.xref.xcore.e2)
   dc temp $&sweep_start $stop $&step
-  let q1_branch = @n.xdut.xref.xcore.xmc1.nsg13_hv_pmos[ids]
-  let q2_branch = @n.xdut.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+  let loop_error = v(xdut.va) - v(xdut.vb)
   let dvbe = v(xdut.va) - v(xdut.xref.xcore.e2)
-  wrdata sweep_to{$stop}_code{$&code}.txt v(vout) v(xdut.va) dvbe q1_branch q2_branch
+  wrdata sweep_to{$stop}_code{$&code}.txt v(vout) v(xdut.va) dvbe loop_error
   destroy all
 end
 .endc

@@ -24,19 +24,17 @@ Rload vout 0 50k
 
 .options method=gear reltol=1e-4
 .control
-save v(vout) v(vdda) v(xdut.xloops.va) v(xdut.xloops.xref.xcore.e2) @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids] @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids] v(xdut.xloops.sw0) v(xdut.xloops.sw1) v(xdut.xloops.sw2) v(xdut.xloops.sw3) v(xdut.xloops.sw4) v(xdut.xloops.sw5) v(xdut.xloops.sw6) v(xdut.xloops.sw7) v(xdut.xloops.sw8) v(xdut.xloops.sw9) v(xdut.xloops.sw10) v(xdut.xloops.sw11) v(xdut.xloops.sw12) v(xdut.xloops.sw13) v(xdut.xloops.sw14) v(xdut.xloops.sw15)
+save v(vout) v(vdda) v(xdut.xloops.va) v(xdut.xloops.xref.xcore.e2) v(xdut.xloops.vb) v(xdut.xloops.sw0) v(xdut.xloops.sw1) v(xdut.xloops.sw2) v(xdut.xloops.sw3) v(xdut.xloops.sw4) v(xdut.xloops.sw5) v(xdut.xloops.sw6) v(xdut.xloops.sw7) v(xdut.xloops.sw8) v(xdut.xloops.sw9) v(xdut.xloops.sw10) v(xdut.xloops.sw11) v(xdut.xloops.sw12) v(xdut.xloops.sw13) v(xdut.xloops.sw14) v(xdut.xloops.sw15)
 tran 100n 200u uic
-let q1_branch = @n.xdut.xloops.xref.xcore.xmc1.nsg13_hv_pmos[ids]
-let q2_branch = @n.xdut.xloops.xref.xcore.xmc3.nsg13_hv_pmos[ids]
+let loop_error = v(xdut.xloops.va) - v(xdut.xloops.vb)
 let dvbe = v(xdut.xloops.va) - v(xdut.xloops.xref.xcore.e2)
 
 * at 100 us VDDD is still absent; at 200 us it has been up for 80 us
-echo "time vout dvbe q1_branch q2_branch switches_high" > vddd_late.txt
+echo "time vout dvbe loop_error switches_high" > vddd_late.txt
 foreach moment 100e-6 200e-6
   meas tran vout_at find v(vout) at=$moment
   meas tran dvbe_at find dvbe at=$moment
-  meas tran q1_at find q1_branch at=$moment
-  meas tran q2_at find q2_branch at=$moment
+  meas tran loop_at find loop_error at=$moment
   meas tran vdda_at find v(vdda) at=$moment
   let high = 0
   let bit = 0
@@ -47,7 +45,7 @@ foreach moment 100e-6 200e-6
     end
     let bit = bit + 1
   end
-  echo "$moment $&vout_at $&dvbe_at $&q1_at $&q2_at $&high" >> vddd_late.txt
+  echo "$moment $&vout_at $&dvbe_at $&loop_at $&high" >> vddd_late.txt
 end
 .endc
 .end

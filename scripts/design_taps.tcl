@@ -69,7 +69,7 @@ proc writeColumns {path scale vectors} {
 }
 
 proc coreFile {folder path} {
-    lassign [measure::readVectors $folder/sweep_code7.txt {real real real real real}] temperatures vout va dvbe
+    lassign [measure::readVectors $folder/sweep_code7.txt {real real real real}] temperatures vout va dvbe
     writeColumns $path $temperatures [list $va $dvbe]
 }
 
@@ -77,7 +77,7 @@ proc sweepFile {folder path} {
     set channel [open $path w]
     close $channel
     for {set code 0} {$code < 16} {incr code} {
-        lassign [measure::readVectors $folder/sweep_code$code.txt {real real real real real}] temperatures vout
+        lassign [measure::readVectors $folder/sweep_code$code.txt {real real real real}] temperatures vout
         writeColumns $path.part $temperatures [list $vout]
         set in [open $path.part]
         set out [open $path a]

@@ -865,17 +865,19 @@ proc measure::idealDvbe {tempC nf} {
     expr {$nf * $boltzmannOverCharge * $kelvin * log(8.0)}
 }
 
-proc measure::coreRunning {dvbe tempC nf ratio} {
+# The amplifier holds VA on VB, so a loop error of more than 10 mV (a fifth of
+# dVBE at -40 C) means that the loop has not settled or has lost its gain.
+proc measure::coreRunning {dvbe tempC nf loopError} {
     checkNumber $dvbe dVBE
-    checkNumber $ratio "current ratio"
+    checkNumber $loopError "loop error"
     set expected [idealDvbe $tempC $nf]
     set failures {}
     if {abs($dvbe / $expected - 1.0) > 0.10} {
         lappend failures [format "dVBE %.2f mV is more than 10 %% from nf kT/q ln 8 = %.2f mV" \
             [expr {1000.0 * $dvbe}] [expr {1000.0 * $expected}]]
     }
-    if {abs($ratio - 1.0) > 0.05} {
-        lappend failures [format "branch current ratio %.4f is more than 5 %% from 1" $ratio]
+    if {abs($loopError) > 0.010} {
+        lappend failures [format "VA - VB is %.2f mV, over 10 mV" [expr {1000.0 * $loopError}]]
     }
     if {[llength $failures] > 0} {
         error "core not running at $tempC C: [join $failures {, and }]"

@@ -12,7 +12,7 @@ lassign $argv folder png
 set data [file join $folder plot_data.txt]
 set channel [open $data w]
 for {set code 0} {$code < 16} {incr code} {
-    lassign [measure::readVectors [file join $folder sweep_code$code.txt] {real real real real real}] temperatures vout
+    lassign [measure::readVectors [file join $folder sweep_code$code.txt] {real real real real}] temperatures vout
     foreach tempC $temperatures value $vout {
         puts $channel [format "%g %.6f" $tempC $value]
     }

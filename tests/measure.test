@@ -669,37 +669,38 @@ test idealDvbe-2 {garbled or impossible input fails} -body {
 } -result {1 1 1 1}
 
 test coreRunning-1 {dVBE inside 10 % passes, in kelvin} -body {
-    list [measure::coreRunning 0.0713455 125 1.0 1.0] \
-         [measure::coreRunning [expr {0.0713455 * 1.08}] 125 1.0 1.0] \
-         [measure::coreRunning [expr {0.0713455 * 0.92}] 125 1.0 1.0] \
-         [measure::coreRunning [expr {0.0713455 * 1.018 * 233.15 / 398.15}] -40 1.018 1.0]
+    list [measure::coreRunning 0.0713455 125 1.0 0.0] \
+         [measure::coreRunning [expr {0.0713455 * 1.08}] 125 1.0 0.0] \
+         [measure::coreRunning [expr {0.0713455 * 0.92}] 125 1.0 0.0] \
+         [measure::coreRunning [expr {0.0713455 * 1.018 * 233.15 / 398.15}] -40 1.018 0.0]
 } -result {1 1 1 1}
 
 test coreRunning-2 {dVBE outside 10 % fails, either side} -body {
-    list [catch {measure::coreRunning [expr {0.0713455 * 1.12}] 125 1.0 1.0} high] $high \
-         [catch {measure::coreRunning [expr {0.0713455 * 0.88}] 125 1.0 1.0} low] $low \
-         [catch {measure::coreRunning [expr {0.0713455 / 2.0}] 125 1.0 1.0}]
+    list [catch {measure::coreRunning [expr {0.0713455 * 1.12}] 125 1.0 0.0} high] $high \
+         [catch {measure::coreRunning [expr {0.0713455 * 0.88}] 125 1.0 0.0} low] $low \
+         [catch {measure::coreRunning [expr {0.0713455 / 2.0}] 125 1.0 0.0}]
 } -result {1 {core not running at 125 C: dVBE 79.91 mV is more than 10 % from nf kT/q ln 8 = 71.35 mV} 1 {core not running at 125 C: dVBE 62.78 mV is more than 10 % from nf kT/q ln 8 = 71.35 mV} 1}
 
 test coreRunning-3 {the emission coefficient scales the expectation} -body {
-    catch {measure::coreRunning 0.0713455 125 1.12 1.0}
+    catch {measure::coreRunning 0.0713455 125 1.12 0.0}
 } -result 1
 
-test coreRunning-4 {current ratio within 5 %, either side} -body {
-    list [measure::coreRunning 0.0713455 125 1.0 1.04] \
-         [measure::coreRunning 0.0713455 125 1.0 0.96] \
-         [catch {measure::coreRunning 0.0713455 125 1.0 1.06} high] $high \
-         [catch {measure::coreRunning 0.0713455 125 1.0 0.94} low] $low
-} -result {1 1 1 {core not running at 125 C: branch current ratio 1.0600 is more than 5 % from 1} 1 {core not running at 125 C: branch current ratio 0.9400 is more than 5 % from 1}}
+test coreRunning-4 {loop error within 10 mV, either side} -body {
+    list [measure::coreRunning 0.0713455 125 1.0 0.0095] \
+         [measure::coreRunning 0.0713455 125 1.0 -0.0095] \
+         [catch {measure::coreRunning 0.0713455 125 1.0 0.0105} high] $high \
+         [catch {measure::coreRunning 0.0713455 125 1.0 -0.0105} low] $low \
+         [catch {measure::coreRunning 0.0713455 125 1.0 0.020}]
+} -result {1 1 1 {core not running at 125 C: VA - VB is 10.50 mV, over 10 mV} 1 {core not running at 125 C: VA - VB is -10.50 mV, over 10 mV} 1}
 
 test coreRunning-5 {both failures are named} -body {
     measure::coreRunning 0.01 27 1.0 0.5
-} -returnCodes error -match glob -result {*dVBE 10.00 mV*, and branch current ratio 0.5000*}
+} -returnCodes error -match glob -result {*dVBE 10.00 mV*, and VA - VB is 500.00 mV*}
 
 test coreRunning-6 {garbled input fails} -body {
-    list [catch {measure::coreRunning abc 27 1.0 1.0}] [catch {measure::coreRunning 0.05 27 nan 1.0}] \
-         [catch {measure::coreRunning 0.05 {} 1.0 1.0}]
-} -result {1 1 1}
+    list [catch {measure::coreRunning abc 27 1.0 0.0}] [catch {measure::coreRunning 0.05 27 nan 0.0}] \
+         [catch {measure::coreRunning 0.05 {} 1.0 0.0}] [catch {measure::coreRunning 0.05 27 1.0 abc}]
+} -result {1 1 1 1}
 
 # npn13G2 card of the kit: NF 1.018, TNF 1.5e-4 /K, TNOM 27 C
 test cardNf-1 {kit card at three temperatures} -body {

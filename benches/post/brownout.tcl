@@ -3,6 +3,6 @@ source [file join [file dirname [info script]] common.tcl]
 # VDDA is back at 3.0 V at 70 us
 set returnTime 70e-6
 set tempC [cornerTemperature]
-lassign [measure::readVectors [runFile brownout.txt] {real real real real}] time vout dvbe q1 q2
-checkCore [lindex $dvbe end] $tempC [lindex $q1 end] [lindex $q2 end]
+lassign [measure::readVectors [runFile brownout.txt] {real real real}] time vout dvbe loop
+checkCore [lindex $dvbe end] $tempC [lindex $loop end]
 measure::figure recover_us [expr {1e6 * [measure::settleTime $time $vout $returnTime 0.01]}]

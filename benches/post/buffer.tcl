@@ -1,13 +1,13 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set tempC [cornerTemperature]
-set records [readRecords [runFile buffer.txt] {input output dvbe q1_branch q2_branch}]
+set records [readRecords [runFile buffer.txt] {input output dvbe loop_error}]
 if {[llength $records] != 13} { error "buffer.txt holds [llength $records] input levels, not 13" }
 set inputs {}
 set outputs {}
 foreach record $records {
     dict with record {
-        checkCore $dvbe $tempC $q1_branch $q2_branch
+        checkCore $dvbe $tempC $loop_error
         lappend inputs $input
         lappend outputs $output
     }

@@ -44,7 +44,6 @@ proc readRecords {path names} {
 }
 
 # Fails the run unless the core is running at this point.
-proc checkCore {dvbe tempC q1Branch q2Branch} {
-    if {$q1Branch <= 0.0} { error [format "Q1 branch carries %.3g A, so the core is off" $q1Branch] }
-    measure::coreRunning $dvbe $tempC [measure::cardNf $tempC] [expr {$q2Branch / $q1Branch}]
+proc checkCore {dvbe tempC loopError} {
+    measure::coreRunning $dvbe $tempC [measure::cardNf $tempC] $loopError
 }

@@ -1,8 +1,8 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set tempC [cornerTemperature]
-foreach record [readRecords [runFile noise_core.txt] {dvbe q1_branch q2_branch}] {
-    dict with record { checkCore $dvbe $tempC $q1_branch $q2_branch }
+foreach record [readRecords [runFile noise_core.txt] {dvbe loop_error}] {
+    dict with record { checkCore $dvbe $tempC $loop_error }
 }
 
 # SHARES BY BLOCK

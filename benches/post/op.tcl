@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set tempC [cornerTemperature]
-set records [readRecords [runFile op_codes.txt] {code vout dvbe q1_branch q2_branch supply}]
+set records [readRecords [runFile op_codes.txt] {code vout dvbe loop_error supply}]
 if {[llength $records] != 16} { error "op_codes.txt holds [llength $records] codes, not 16" }
 
 set vouts {}
@@ -11,7 +11,7 @@ foreach record $records {
     dict with record {
         if {$code != [llength $vouts]} { error "codes out of order at $code" }
         set code [expr {int(round($code))}]
-        checkCore $dvbe $tempC $q1_branch $q2_branch
+        checkCore $dvbe $tempC $loop_error
         measure::figure vout_code$code $vout
         lappend vouts $vout
         lappend supplies $supply

@@ -3,12 +3,12 @@ source [file join [file dirname [info script]] common.tcl]
 set tempC [cornerTemperature]
 set rejections {}
 for {set expected 0} {$expected < 16} {incr expected} {
-    set records [readRecords [runFile psrr_code$expected.txt] {code psrr_db dvbe q1_branch q2_branch}]
+    set records [readRecords [runFile psrr_code$expected.txt] {code psrr_db dvbe loop_error}]
     if {[llength $records] != 1} { error "psrr_code$expected.txt holds [llength $records] runs, not 1" }
     set record [lindex $records 0]
     dict with record {
         if {$code != $expected} { error "psrr_code$expected.txt holds code $code" }
-        checkCore $dvbe $tempC $q1_branch $q2_branch
+        checkCore $dvbe $tempC $loop_error
         measure::figure psrr_code$code $psrr_db
         lappend rejections $psrr_db
     }

@@ -6,12 +6,12 @@ source [file join [file dirname [info script]] common.tcl]
 set tempC [cornerTemperature]
 for {set expected 0} {$expected < 16} {incr expected} {
     set name stability_core$expected.txt
-    set records [readRecords [runFile $name] {code dvbe q1_branch q2_branch}]
+    set records [readRecords [runFile $name] {code dvbe loop_error}]
     if {[llength $records] != 4} { error "$name holds [llength $records] runs, not 4" }
     foreach record $records {
         dict with record {
             if {$code != $expected} { error "$name holds a run of code $code" }
-            checkCore $dvbe $tempC $q1_branch $q2_branch
+            checkCore $dvbe $tempC $loop_error
         }
     }
 }

@@ -5,8 +5,8 @@ set rampEnd 10e-6
 set tempC [cornerTemperature]
 set worst {}
 foreach code {0 15} {
-    lassign [measure::readVectors [runFile startup_code$code.txt] {real real real real}] time vout dvbe q1 q2
-    checkCore [lindex $dvbe end] $tempC [lindex $q1 end] [lindex $q2 end]
+    lassign [measure::readVectors [runFile startup_code$code.txt] {real real real}] time vout dvbe loop
+    checkCore [lindex $dvbe end] $tempC [lindex $loop end]
     set settle [expr {1e6 * [measure::settleTime $time $vout $rampEnd 0.01]}]
     measure::figure settle_code${code}_us $settle
     if {$worst eq {} || $settle > $worst} { set worst $settle }

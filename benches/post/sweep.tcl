@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] common.tcl]
 # temperature up to 125 C and down to -40 C. The joined sweep, on the 5 C grid
 # of the figures, is written as sweep_codeN.txt in wrdata's columns, for the tap
 # design and the plot.
-set types {real real real real real}
+set types {real real real real}
 set temperatures {}
 set voutByCode {}
 for {set code 0} {$code < 16} {incr code} {
@@ -17,7 +17,7 @@ for {set code 0} {$code < 16} {incr code} {
         if {abs($steps - round($steps)) < 1e-6} { lappend points $point }
     }
     set sweep [measure::transpose $points]
-    lassign $sweep scale vout va dvbe q1 q2
+    lassign $sweep scale vout va dvbe loop
     set channel [open [runFile sweep_code$code.txt] w]
     foreach point $points {
         set row {}
@@ -31,12 +31,8 @@ for {set code 0} {$code < 16} {incr code} {
     } elseif {$scale ne $temperatures} {
         error "code $code was swept over other temperatures"
     }
-    # a device vector that was not saved reads as one value at every point
-    if {[llength [lsort -unique -real $q1]] < 2 || [llength [lsort -unique -real $q2]] < 2} {
-        error "code $code: a branch current holds one value at every temperature, so it was not saved"
-    }
-    foreach tempC $scale d $dvbe a $q1 b $q2 {
-        checkCore $d $tempC $a $b
+    foreach tempC $scale d $dvbe error $loop {
+        checkCore $d $tempC $error
     }
     lappend voutByCode $vout
 }
