@@ -3,8 +3,8 @@ katslope op: every code at the corner temperature in one transient
 
 * TIMING
 * Supplies ramp in 10 us, reset lifts at 12 us, code 0 holds to 40 us, then each
-* code holds for 15 us (over eight R3 x CF time constants).
-.param tstart=40u tstep=15u edge=2n
+* code holds for 10 us (over five R3 x CF time constants).
+.param tstart=40u tstep=10u edge=2n
 
 * SUPPLIES
 Vvdda vdda_source 0 pwl(0 0 10u {vdd})
@@ -35,16 +35,16 @@ Rload vout 0 50k
 * no transient fallback for the operating point
 optran 1 1 1 0 1u 0
 save v(vout) v(xdut.xloops.va) v(xdut.xloops.xref.xcore.e2) i(vvdda) i(vvddd) v(xdut.xloops.vb)
-tran 20n 265u 0 100n
+tran 20n 190u 0 100n
 let loop_error = v(xdut.xloops.va) - v(xdut.xloops.vb)
 let dvbe = v(xdut.xloops.va) - v(xdut.xloops.xref.xcore.e2)
 let supply = -i(vvdda) - i(vvddd)
 echo "code vout dvbe loop_error supply" > op_codes.txt
 
-* code k holds until 40 us + k x 15 us; average its last 2 us
+* code k holds until 40 us + k x 10 us; average its last 2 us
 let code = 0
 while code < 16
-  let window_end = 40u + 15u * code
+  let window_end = 40u + 10u * code
   let window_start = window_end - 2u
   meas tran vout_at avg v(vout) from=$&window_start to=$&window_end
   meas tran dvbe_at avg dvbe from=$&window_start to=$&window_end
