@@ -40,12 +40,12 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "magic wrote no layout for $<"; exit 1; }
 
 # UNIT TESTS AND SIGN-OFF
-test: netlists unit signoff
+test: netlists layout unit rules signoff
 
 unit:
 	tclsh tests/run.tcl
 
-signoff: netlists
+signoff: netlists layout
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
@@ -55,12 +55,14 @@ signoff: netlists
 # LAYOUT RULES
 # Each GDS is measured in its top cell of the same name. The glob is taken
 # when the recipe runs, so layouts written earlier in the same make count.
-rules:
+rules: layout
 	@set -- build/layout/*.gds; \
 	if [ ! -e "$$1" ]; then echo "rules: no layout in build/layout"; exit 1; fi; \
 	for gds in "$$@"; do \
 	    echo "rules $$gds"; \
-	    $(KLAYOUT_PYTHON) layout/rules.py "$$gds" "$$(basename "$$gds" .gds)" || exit 1; \
+	    figures=$$($(KLAYOUT_PYTHON) layout/rules.py "$$gds" "$$(basename "$$gds" .gds)") || exit 1; \
+	    echo "$$figures"; \
+	    if echo "$$figures" | grep -q '_margin_um = -'; then echo "rules: $$gds breaks a measured rule"; exit 1; fi; \
 	done
 
 # TYPICAL SWEEP WITH A PLOT
