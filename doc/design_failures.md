@@ -124,3 +124,8 @@ Fix: the choice script runs a power-up transient of code 15 first (supplies and 
 
 With rsil units and the taps that `make taps` fitted to them, a clean-clone CI run met every row at every corner except the phase margins at fast, where the operating point of code 13 in the stability bench failed direct Newton, gmin stepping and source stepping from its nodesets. A one-off rerun of that code with rshunt at 1 TOhm reached the point by dynamic gmin stepping in all four AC runs, as did a rerun with the default solver instead of KLU.
 Fix: rshunt=1e12 in the stability deck. The next clean-clone CI run (commit a5672d5) met both phase margins at every code and corner.
+
+## Core check on device currents that extraction renames
+
+Every bench checked that the core was running by the ratio of the drain currents of the cascodes MC1 and MC3, read as @n.xcore.xmc1.nsg13_hv_pmos[ids]. Once kat_core is simulated from its extracted netlist, its MOS devices are renumbered and those vectors no longer exist, so every bench would stop with an unknown vector.
+Fix: the check now reads node voltages only. Besides dVBE within 10 % of nf kT/q ln 8, VA - VB must lie within 10 mV, which holds only while the amplifier holds the loop. On the schematic at tt this loop error reads -0.10 to -0.13 mV over the 16 codes (op bench, commit 6724fb0), and at the slow and fast-low crossings -0.08 and -0.15 mV (buffer bench).
