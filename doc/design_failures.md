@@ -128,4 +128,4 @@ Fix: rshunt=1e12 in the stability deck. The next clean-clone CI run (commit a567
 ## Core check on device currents that extraction renames
 
 Every bench checked that the core was running by the ratio of the drain currents of the cascodes MC1 and MC3, read as @n.xcore.xmc1.nsg13_hv_pmos[ids]. Once kat_core is simulated from its extracted netlist, its MOS devices are renumbered and those vectors no longer exist, so every bench would stop with an unknown vector.
-Fix: the check now reads node voltages only. Besides dVBE within 10 % of nf kT/q ln 8, VA - VB must lie within 10 mV, which holds only while the amplifier holds the loop. On the schematic at tt this loop error reads -0.10 to -0.13 mV over the 16 codes (op bench, commit 6724fb0), and at the slow and fast-low crossings -0.08 and -0.15 mV (buffer bench).
+Fix: the check now reads node voltages only. Besides dVBE within 10 % of nf kT/q ln 8, VA - VB must lie within 10 mV, which holds only while the amplifier holds the loop. On the schematic at tt this loop error reads -0.10 to -0.13 mV over the 16 codes (op bench as in commit 2d7c26c), and at the slow and fast-low crossings -0.08 and -0.15 mV (buffer bench, commit 6724fb0).
