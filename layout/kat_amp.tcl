@@ -20,8 +20,8 @@ proc device {generator args} {
     return $cell
 }
 
-# getcell can land a cell off the box by its label margin, so the instance is
-# moved to its bounding box afterwards.
+# getcell lands the rppd cell 0.46 um off the box, so every instance is moved
+# onto its bounding box afterwards.
 proc place {cell x y} {
     lassign $::origin($cell) dx dy
     set xll [expr {$x + $dx}]
@@ -72,9 +72,9 @@ proc tie {type net y xend} {
 
 # ROW OF MOS UNITS
 # Units are drawn with the drain strip on the left, source on the right and
-# gate bars above and below. specs holds {drain source gate} for each unit,
-# DUM for a dummy. levels maps each net to its bus height, gatelevel is top or
-# bottom for each gate net.
+# gate bars above and below. specs holds {drain source gate} for each unit, or
+# DUM for a dummy tied to the rail. levels gives each drain and source net its
+# bus height, gatelevels says which gate bar (top or bottom) each gate net uses.
 proc row {generator w l yc xstart specs levels gatelevels} {
     set cell [device $generator w $w l $l nf 1 guard 0]
     set pitch [expr {$l + 0.68 + 1.2}]
@@ -144,6 +144,7 @@ set pair {DUM {X TAIL INP} {D TAIL INN} {D TAIL INN} {X TAIL INP} DUM}
 set xpairend [row sg13_hv_pmos 40 3 $yC $xpair $pair {VDD 15.0 TAIL 10.0 X 0.0 D -10.0} {INP top INN bottom}]
 
 # TAIL, REFERENCE AND SECOND-STAGE SOURCES
+# The tail units sit above the pair, around MP0.
 set yD 93.5
 set mirror {DUM {OUT VDD PB} {OUT VDD PB} {OUT VDD PB} {TAIL VDD PB} {TAIL VDD PB} {PB VDD PB}
     {TAIL VDD PB} {TAIL VDD PB} {OUT VDD PB} {OUT VDD PB} DUM}
@@ -160,37 +161,40 @@ foreach x [list [expr {$xpair - 1.0}] [expr {$xpairend + 1.0}]] {
 }
 
 # NULLING RESISTOR
-# The cap plates sit above the resistor's lower head, which keeps its X end
-# clear of the caps' Metal5.
-set capy 143.0
+# X and OUT cross the MOS rows on Metal5, which nothing below uses.
 set rz [device rppd w 1 l 61.6 bar 0 guard 1]
-set rzx [expr {$x0 + 1.5}]
-set rzy [expr {$capy - 4.04}]
+set rzx [expr {$xend + 3.0}]
+set rzy 52.0
 place $rz $rzx $rzy
 set zy [expr {$rzy + 31.04}]
 set xy [expr {$rzy - 31.04}]
-rect m1 [expr {$trunk(VSS) - 0.2}] [expr {$rzy - 0.2}] [expr {$rzx - 1.0}] [expr {$rzy + 0.2}]
-square via1 $trunk(VSS) $rzy 0.2
-square via2 $trunk(VSS) $rzy 0.2
-tap_trunk VSS $rzy
+rect m1 [expr {$xend - 0.5}] 34.3 [expr {$rzx - 1.0}] 34.7
 square via2 $rzx $xy 0.2
-bus X $xy $rzx
+square via3 $rzx $xy 0.2
+square via4 $rzx $xy 0.2
+rect m5 [expr {$trunk(X) - 0.3}] [expr {$xy - 0.3}] [expr {$rzx + 0.3}] [expr {$xy + 0.3}]
+square via4 $trunk(X) $xy 0.2
+lappend reach(X) $xy
 
 # MILLER CAPACITORS
+# CC1 and CC2 are stacked, with their lower plates joined across the gap.
 set cap [device cap_cmim w 52 l 52]
-set capx1 [expr {$rzx + 4.0 + 26.6}]
-set capx2 [expr {$capx1 + 53.2 + 1.2}]
-place $cap $capx1 $capy
-place $cap $capx2 $capy
+set capx [expr {$rzx + 4.0 + 26.6}]
+set capy1 25.1
+set capy2 [expr {$capy1 + 53.2 + 1.2}]
+place $cap $capx $capy1
+place $cap $capx $capy2
+rect m5 [expr {$capx - 26.6}] [expr {$capy1 + 26.6}] [expr {$capx + 26.6}] [expr {$capy2 - 26.6}]
 
-# Metal5 strap on the lower plates to the OUT trunk
-set outy [expr {$capy - 27.2}]
-rect m5 [expr {$trunk(OUT) - 0.3}] [expr {$outy - 0.9}] [expr {$capx2 + 26.6}] [expr {$capy - 26.3}]
+set outy 60.0
+rect m5 [expr {$trunk(OUT) - 0.3}] [expr {$outy - 0.9}] [expr {$capx - 26.3}] [expr {$outy + 0.9}]
 square via4 $trunk(OUT) $outy 0.2
-tap_trunk OUT $outy
+lappend reach(OUT) $outy
 
-# TopMetal1 strap on the upper plates, down to the resistor's Z end
-rect m6 [expr {$rzx - 1.5}] [expr {$capy + 25.7}] [expr {$capx2 + 25.8}] [expr {$capy + 28.2}]
+# TopMetal1 on the upper plates' left edges, down to the resistor's Z end
+set edge [expr {$capx - 25.65}]
+rect m6 [expr {$edge - 2.0}] [expr {$capy1 - 25.0}] $edge [expr {$capy2 + 25.0}]
+rect m6 [expr {$rzx - 0.7}] [expr {$zy - 1.0}] $edge [expr {$zy + 1.0}]
 square via2 $rzx $zy 0.2
 square via3 $rzx $zy 0.25
 square via4 $rzx $zy 0.3
@@ -220,9 +224,10 @@ foreach net {VDD VSS INP INN OUT IB} {
 
 # Magic gives rppd no EXTBlock, so draw it over the resistor poly grown by
 # 0.18 um as the kit's PCell does. One thick-oxide shape covers every MOS row
-# so that no gap opens between units.
+# so that no gap opens between units. Hint coordinates are in microns, the
+# session's units.
 property MASKHINTS_EXTBLOCK "[expr {$rzx - 0.68}] [expr {$rzy - 31.41}] [expr {$rzx + 0.68}] [expr {$rzy + 31.41}]"
-property MASKHINTS_THKOX "-1.5 -1.5 [expr {$xend + 1.5}] 104.5"
+property MASKHINTS_THKOX "-1.5 -1.5 [expr {$xend + 1.0}] 104.5"
 
 file mkdir build/layout
 gds write build/layout/kat_amp.gds
