@@ -29,4 +29,4 @@ We ran the two commands of `make crossings` on commit 6724fb0, on the schematic 
 | sweep | largest second difference | | 0.097 mV | 0.192 mV | 0.188 mV | 0.5 mV or less |
 | sweep | monotonic steps | | 15 | 15 | 15 | 15 |
 
-The sweep ran every code, not only codes 0, 8 and 15. No block stopped working at a crossing, so no new row was needed. The slope error at the hbt and res crossings (0.034 and 0.028 mV/C) is the closest to its limit, because the taps were fitted at typical and the bipolars and resistors then move the two slope terms apart.
+The sweep ran every code, not only codes 0, 8 and 15. No block stopped working at a crossing, so no new row was needed. The slope error is largest at the two hbt and res crossings (0.034 and 0.028 mV/C, against 0.0022 mV/C at tt in CI), where the taps fitted at typical meet other bipolar and resistor cards. It is the row closest to its limit there.
