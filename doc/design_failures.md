@@ -129,3 +129,31 @@ Fix: rshunt=1e12 in the stability deck. The next clean-clone CI run (commit a567
 
 Every bench checked that the core was running by the ratio of the drain currents of the cascodes MC1 and MC3, read as @n.xcore.xmc1.nsg13_hv_pmos[ids]. Once kat_core is simulated from its extracted netlist, its MOS devices are renumbered and those vectors no longer exist, so every bench would stop with an unknown vector.
 Fix: the check now reads node voltages only. Besides dVBE within 10 % of nf kT/q ln 8, VA - VB must lie within 10 mV, which holds only while the amplifier holds the loop. On the schematic at tt this loop error reads -0.10 to -0.13 mV over the 16 codes (op bench as in commit 2d7c26c), and at the slow and fast-low crossings -0.08 and -0.15 mV (buffer bench, commit 6724fb0).
+
+## Via pads under the minimum metal area
+
+The first DRC runs of kat_amp, kat_core and kat_ladder reported M2.d, M3.d and M4.d: stacked vias with 0.3 or 0.36 um pads stay under the 0.144 um2 minimum area of Metal2 to Metal4. In kat_ladder the kit's rsil generator also put a small via1 and Metal2 patch on every resistor head (1939 errors), and the unused lower gate contact of each hv NMOS switch stayed under the minimum even with a 0.6 um extension (0.138 um2).
+Fix: every via pad is 0.4 um, the rsil unit is generated with `vias 0` and gets a via1 only where a wire lands, and the switch's gate contact has a 0.8 um Metal2 extension.
+
+## Notches and enclosures in the drawn blocks
+
+- kat_amp, Cnt.c (702 errors): a tap contact painted alone has no Activ margin around its cuts. The tap diffusion is now painted 1 um wide with the contact 0.12 um inside it.
+- kat_amp, M2.b: a via pad sat 0.07 um below the jumper that ties a dummy's gate to its drain and source. The jumper now starts 0.1 um below the strip end.
+- kat_amp, TM1.a: the 1.5 um strap over the capacitors' top plates narrowed below 1.64 um across the gap between them. It is 2 um wide.
+- kat_core, NW.e1: an n-tap in the thick-oxide n-well needs 0.62 um of well around it, and 0.4 um was drawn. The well now extends 0.7 um past the tap strips.
+- kat_core, M2.b and M1.b: 0.3 um stubs meeting 0.4 um pads, and the drain-to-gate tie of MPB, left ledges of 0.01 to 0.1 um. Stubs are drawn at the pad width, and one rectangle covers MPB's pad, drain strip and gate pad.
+
+## Magic placement in the layout scripts
+
+- Extra mask shapes given through the MASKHINTS properties came out clipped or empty in kat_amp, because Magic reads their values in the session's units (microns here), not in internal units.
+- The rppd cell of RZ landed 0.46 um away from the requested point, while the MOS cells did not. Each new instance is now selected and moved to its intended corner.
+
+## E2 wire of the bipolar array in pieces
+
+The first LVS of kat_core found seven npn13G2 groups where the schematic has two, and DRC found M4.d on the E2 wire. The E2 trunk was drawn only above the R2 link, so the Q2 units of rows 1 to 5 formed a separate net in each row.
+Fix: the trunk spans rows 1 to 9 of the array.
+
+## Default solver on the extracted ladder
+
+The extracted kat_ladder holds about 21,700 capacitors, of which 18,500 couple two of its own nets. With them, the op bench of the whole circuit ran for over 16 minutes at tt without finishing on ngspice's default solver, against 2 min 19 s with only kat_core and kat_amp extracted, and the ladder's own DC bench ran for over 10 minutes. With KLU the same op deck took 3 min 17 s and gave the same VOUT within 0.02 mV, and the ladder bench 2 s.
+Fix: every transient deck (powerup, op, startup, startup_state, brownout, vddd_late, buffer, core_mismatch) and the ladder bench select KLU, as the sweep, stability and psrr decks already did.
