@@ -155,5 +155,5 @@ Fix: the trunk spans rows 1 to 9 of the array.
 
 ## Default solver on the extracted ladder
 
-The extracted kat_ladder holds about 21,700 capacitors, of which 18,500 couple two of its own nets. With them, the op bench of the whole circuit ran for over 16 minutes at tt without finishing on ngspice's default solver, against 2 min 19 s with only kat_core and kat_amp extracted, and the ladder's own DC bench ran for over 10 minutes. With KLU the same op deck took 3 min 17 s and gave the same VOUT within 0.02 mV, and the ladder bench 2 s.
+The extracted kat_ladder holds about 21,700 capacitors, of which 18,500 couple two of its own nets. With them, the op bench of the whole circuit ran for over 16 minutes at tt without finishing on ngspice's default solver, against 2 min 19 s with only kat_core and kat_amp extracted, and the ladder's own DC bench ran for over 10 minutes. With KLU the same op deck took 3 min 17 s, and its VOUT at every code lay within 0.1 mV of the run with only kat_core and kat_amp extracted. The ladder bench took 2 s.
 Fix: every transient deck (powerup, op, startup, startup_state, brownout, vddd_late, buffer, core_mismatch) and the ladder bench select KLU, as the sweep, stability and psrr decks already did.
