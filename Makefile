@@ -39,13 +39,21 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "magic wrote no layout for $<"; exit 1; }
 
+# The whole circuit simulates the ladder with its coupling capacitors moved to
+# ground, because .noise needs ngspice's default solver, which stalls on them.
+GROUNDED := build/extracted/kat_ladder_grounded.spice
+
+$(GROUNDED): build/layout/kat_ladder.gds build/xschem/kat_ladder.spice scripts/ground_coupling.tcl
+	signoff extract signoff/kat_ladder.toml kat_ladder
+	tclsh scripts/ground_coupling.tcl build/extracted/kat_ladder.spice VSS $@
+
 # UNIT TESTS AND SIGN-OFF
 test: netlists layout unit rules signoff
 
 unit:
 	tclsh tests/run.tcl
 
-signoff: netlists layout
+signoff: netlists layout $(GROUNDED)
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
@@ -66,7 +74,7 @@ rules: layout
 	done
 
 # TYPICAL SWEEP WITH A PLOT
-sweep-plot: netlists
+sweep-plot: netlists layout $(GROUNDED)
 	signoff sim signoff/katslope.toml sweep --corner tt --samples 0
 	tclsh scripts/plot_sweep.tcl build/signoff/katslope.sim.sweep/spec/sweep/tt doc/vout_vs_temperature.png
 
@@ -81,7 +89,7 @@ choice: netlists
 	tclsh scripts/choice.tcl build/choice
 
 # Crossings of the locked corners, outside CI; doc/crossings.md holds what they gave.
-crossings: netlists
+crossings: netlists layout $(GROUNDED)
 	signoff sim signoff/crossings/katslope.toml startup lvlshift buffer core_mismatch stability --corner slow,fast_low --samples 0
 	signoff sim signoff/crossings/katslope.toml sweep --corner fast_low,hbt_wcs_res_bcs,hbt_bcs_res_wcs --samples 0
 

@@ -6,9 +6,10 @@ foreach record [readRecords [runFile noise_core.txt] {dvbe loop_error}] {
 }
 
 # SHARES BY BLOCK
-# core holds the bipolars and R2, mirror the rest of kat_core
+# core holds the bipolars and R2, mirror the rest of kat_core. The extracted
+# core renumbers its devices, so they are told apart by model.
 set noise [measure::noiseShares [runFile noise_sources.txt] {
-    core    {*.xref.xcore.xq* *.xref.xcore.xr2*}
+    core    {*.xref.xcore.*qnpn13g2* *.xref.xcore.*.rt* *.xref.xcore.*.rsub* *.xref.xcore.*.nr1*}
     mirror  {*.xref.xcore.*}
     amp     {*.xref.xamp.*}
     ladder  {*.xref.xladder.*}
