@@ -25,8 +25,8 @@ The plan of katslope was read against the specification before any circuit was d
    * - 3
      - A check of the bipolar current within 50 % of nominal rejects a working core at slow, -40 C and at fast, 125 C.
      - serious
-     - The running check is state-based: dVBE within 10 % of nf kT/q ln 8 and the branch current ratio within 5 % of 1.
-     - tests/measure.test, coreRunning cases (working core at both extremes passes, zero state and 3 nA/25 nA fail): pass. Every bench calls the check at every point it judges.
+     - The running check is state-based: dVBE within 10 % of nf kT/q ln 8, and VA - VB within 10 mV, which holds only while the amplifier holds the loop. The first check used the ratio of the two branch currents, which the extracted core no longer names (Design failures, "Core check on device currents that extraction renames").
+     - tests/measure.test, coreRunning cases (working core at both extremes passes, dVBE 12 % off, half of dVBE and a loop error of 10.5 mV either way fail): pass. Every bench calls the check at every point it judges.
    * - 4
      - A second state with current in R1a and R1b but none in the bipolars survives a start-up that senses VG or the mirror current.
      - serious
