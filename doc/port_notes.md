@@ -60,3 +60,19 @@ The noise does not depend on the resistor type. In that run every type gave the 
 In one-off runs of the same netlists, the density falls as flicker noise from about 57 uV/rtHz at 1 Hz to a corner near 4 kHz, stays near 550 nV/rtHz up to the R3 x CF pole (about 85 kHz at tt) and then rolls off. It has no peak. One-off loop-gain runs at tt gave the core loop 111 deg of phase margin with rsil strings and 113 deg with rppd, so the larger capacitance of the rsil strings hardly moves it. At the slow corner, one-off runs outside CI (nodesets from a power-up transient, both types on their own taps) gave 186.8 uVrms for rsil and 189.5 uVrms for rppd, against the 250 uVrms limit.
 
 rsil is the straightest, by about 0.3 mV, and every type meets the 4 mV limit and the 1.5 mV stretch row. Its noise equals rppd's, so we use rsil for R2 and every ladder unit, and `make taps` refitted the taps to it (1,588 ladder units and 20 in R2). The cost is area, because the rsil body takes most of the 0.04 mm2 target for the core, amplifier and ladder, and that target is no limit of the specification. Note also that rsil's R3 rises by 65 % from -40 to 125 C, so R3 x CF at code 15 is longest at 125 C (3.1 us at slow, against 2.2 us with rppd), which is where a larger CF would cost start-up time.
+
+## Layout
+
+kat_core, kat_amp and kat_ladder are drawn by one Magic Tcl script each (layout/kat_core.tcl, layout/kat_amp.tcl, layout/kat_ladder.tcl, `make layout`). The start-up circuit, buffer, level shifters and decoder stay schematic, and there is no top-level layout. Every whole-circuit bench simulates the three drawn blocks from their extracted netlists (capacitance only).
+
+| block | size (um) | area (um2) | matching |
+|---|---|---|---|
+| kat_core | 155.7 x 113.0 | 17,594 | 11 x 11 array of the kit's npn13G2 cells, the outer ring dummies, Q1 at rows and columns 2, 5 and 8. Mirror units in two rows of one n-well in a common-centroid order (D 1 3 5 7 9 11 9 7 5 3 1 D over D 9 7 5 3 1 1 3 5 7 9 D). R2 in one row of 20 units with a dummy at each end, on the edge that faces the ladder. |
+| kat_amp | 149.7 x 107.6 | 16,108 | Input pair M1A M2A M2B M1B in one row and one n-well with end dummies. Tail, reference and second-stage PMOS in one row above it with end dummies. M3 and M4 side by side in one orientation. |
+| kat_ladder | 297.6 x 209.4 | 62,346 | Four rows of 399 rsil columns at 0.72 um pitch, R1a and R1b alternating column by column, R3 in a block of columns beside them, a dummy column at each side edge. Each switch stands left of the array at the height of its code. |
+
+The areas are signoff's figures from the clean-clone CI run of commit 6c2e02f. Every dummy has all its terminals on one supply, and LVS drops it as shorted.
+
+- The ladder has no dummy rows above and below the array, so its top and bottom rows see other neighbours than the inner rows. R3 lies beside R1a and R1b rather than among them, so a gradient across the array enters the R3 to R1 ratio.
+- R2 sits in kat_core, not among the ladder's units, because the blocks are drawn apart. The same rsil unit in the same orientation keeps the ratio of identical units.
+- The whole circuit takes the ladder's extracted netlist with every coupling capacitor moved to VSS at both ends (scripts/ground_coupling.tcl), because .noise needs ngspice's default solver and that solver stalls on the ladder's 18,500 coupling capacitors. The ladder's own configuration judges Magic's netlist as extracted.
