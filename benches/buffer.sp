@@ -30,9 +30,7 @@ Xbuffer vdda 0 inp out out ibb kat_buffer
 Cload out 0 10p
 Rload out 0 50k
 
-* KLU, because the default solver spends minutes on each step once the
-* extracted ladder's coupling capacitors are in the matrix
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .control
 save v(inp) v(out) v(va) v(xref.xcore.e2) v(vb)
 tran 100n 280u uic

@@ -21,9 +21,7 @@ Xbuffer vdda 0 vtap vout vout ibb kat_buffer
 Cload vout 0 10p
 Rload vout 0 50k
 
-* KLU, because the default solver spends minutes on each step once the
-* extracted ladder's coupling capacitors are in the matrix
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .control
 save v(vout) v(va) v(xref.xcore.e2) v(vb)
 tran 100n 40u uic

@@ -30,9 +30,7 @@ Xdut vdda vddd 0 code3 code2 code1 code0 rstn vout katslope
 Cload vout 0 10p
 Rload vout 0 50k
 
-* KLU, because the default solver spends minutes on each step once the
-* extracted ladder's coupling capacitors are in the matrix
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .control
 * no transient fallback for the operating point
 optran 1 1 1 0 1u 0

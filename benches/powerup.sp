@@ -22,9 +22,7 @@ Rload vout 0 50k
 * With the default trtol of 7 the slow corner at -40 C stopped on a timestep
 * too small in Q1 a few us into the ramp. interp writes every node on a 1 us
 * grid, which keeps the raw file of all nodes small.
-* KLU, because the default solver spends minutes on each step once the
-* extracted ladder's coupling capacitors are in the matrix
-.options method=gear reltol=1e-4 klu trtol=1 interp
+.options method=gear reltol=1e-4 trtol=1 interp
 
 .control
 tran 1u $&powerup_stop uic

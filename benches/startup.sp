@@ -28,9 +28,7 @@ Rload vout 0 50k
 
 * With the default trtol of 7 the slow corner at -40 C stopped on a timestep
 * too small in Q1 a few us into the ramp; a tighter truncation limit runs it.
-* KLU, because the default solver spends minutes on each step once the
-* extracted ladder's coupling capacitors are in the matrix
-.options method=gear reltol=1e-4 klu trtol=1
+.options method=gear reltol=1e-4 trtol=1
 .control
 foreach code 0 15
   alterparam code = $code

@@ -36,9 +36,7 @@ XMhold_vb xdut.xloops.vb clamp hold 0 sg13_hv_nmos w=100u l=0.45u ng=10
 
 * With the default trtol of 7 some samples stop with a timestep too small in
 * Q1 as the clamps open; a tighter truncation error limit runs them.
-* KLU, because the default solver spends minutes on each step once the
-* extracted ladder's coupling capacitors are in the matrix
-.options method=gear reltol=1e-4 klu trtol=1
+.options method=gear reltol=1e-4 trtol=1
 .control
 save v(vout) v(xdut.xloops.va) v(xdut.xloops.vb) v(xdut.xloops.xref.xcore.e2)
 tran 100n 80u uic

@@ -41,7 +41,7 @@ The plan of katslope was read against the specification before any circuit was d
      - slope_error had no budget; the hbt and res crossings move code 0 by up to -0.052 mV/C, and the locked corners never show it.
      - serious
      - Slope-error budget added; M1, M3 and M5 cascoded; crossings run once outside CI.
-     - sweep: 0.0022 mV/C at tt, 0.013 mV/C at slow and 0.0077 mV/C at fast. The crossing corners and ``make crossings`` exist (doc/crossings.md), but no run is recorded for this version, so they stay in signoff/pending.
+     - sweep: 0.0022 mV/C at tt, 0.013 mV/C at slow and 0.0077 mV/C at fast. ``make crossings`` on commit 6724fb0 (doc/crossings.md): 0.0075 mV/C at fast and 3.0 V, 0.034 mV/C with hbt wcs against res bcs and 0.028 mV/C with the reverse, every code, met.
    * - 7
      - R2 drawn apart from the ladder unit breaks the cancellation of the kit's mismatch mean and of rppd's end-resistance coefficient.
      - minor

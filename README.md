@@ -41,48 +41,66 @@ Every resistor is a whole number of one rsil unit, so only ratios of identical u
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet) and was made by one run of `.ci/run` (`make test`) on a fresh clone of commit a5672d5, with an empty HOME, on 8 cores. It ended in SIGNOFF OPEN with 51 of 52 specification items met, and its wall time was 35 min 25 s. The commits after it change only documents, test-input names and the wording of signoff/pending. Rows marked open are listed, with their reasons, in signoff/pending.
+kat_core, kat_amp and kat_ladder are drawn in Magic Tcl (layout/), and each is clean in the kit's KLayout DRC deck and matches its schematic in netgen LVS under its own signoff configuration. The last clean-clone run of `.ci/run` (`make test`, commit 6c2e02f, empty HOME, 8 cores, 63 min 44 s) simulated all three blocks from their extracted layouts in the whole circuit. Their three configurations ended in SIGNOFF PASS, but the whole circuit ended in SIGNOFF FAIL:
 
-| row | limit | tt | slow | fast | status |
+- the slow sweep found no operating point for code 1 (singular matrix at the bulk node of a drawn ladder switch), so the sweep rows have no slow figure;
+- mismatch sample 6 of the op bench stopped on a timestep too small in the supply ramp (KLU, extracted core), so the VOUT rows under mismatch have no figure;
+- the psrr bench found no operating point for code 13 at fast.
+
+After that run we tried the whole circuit with kat_ladder's schematic and kat_core and kat_amp extracted, and the slow sweep then lost code 3. The whole circuit now simulates the schematics of all three drawn blocks with their estimated wire loads, as in the last green run (commit a5672d5), and the extracted whole circuit is listed in signoff/pending. No whole CI run of this state was made. The one-off runs of it are listed below. Figures in the tables are from the run of 6c2e02f, where "extracted" means that kat_core, kat_amp and kat_ladder were extracted (capacitance only) and the other blocks were schematics.
+
+| row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| monotonic steps (sweep) | 15 | 15 | | | met |
-| slope error (sweep) | 0.05 mV/C | 0.0022 | 0.013 | 0.0077 | met |
-| line deviation, codes 7 and 8 (sweep) | 4 mV (stretch 1.5) | 0.445 | 0.471 | 0.457 | met, stretch met |
-| adjacent step over mean step (sweep) | 0.5 to 1.5 | 0.969 to 1.026 | 0.969 to 1.026 | 0.968 to 1.025 | met |
-| VOUT at 27 C, lowest code, mean - 3 sigma (op, 30 samples) | 0.9 V | 0.953 | | | met |
-| VOUT at 27 C, highest code, mean + 3 sigma (op, 30 samples) | 1.1 V | 1.047 | | | met |
-| VOUT at 27 C, each code, mean -/+ 3 sigma (op, 30 samples) | 0.9 to 1.1 V | 0.949 to 1.050 | | | met |
-| supply current, worst code (op) | 160 uA | 115.3 | | | met |
-| phase margin, core loop, every code (stability) | 50 deg | 98.8 | 101.1 | 94.4 | met |
-| phase margin, buffer loop, every code (stability) | 50 deg | 80.9 | 86.8 | 74.3 | met |
-| start-up settling after a 10 us ramp, worst of -40/27/125 C (startup) | 20 us | 10.7 | 12.0 | 8.5 | met |
-| output noise, code 15, 1 Hz to 1 MHz (noise) | 250 uVrms at slow | | 171.7 | | met |
-| PSRR at 1 kHz, worst code (psrr) | 45 dB, stretch | 36.1 | 36.3 | 35.7 | stretch, missed |
-| model against transistors (model) | 2 mV | not built | | | open |
-| decoder bench and reset test (logic) | 0 | 0 and 0 | | | met |
-| decoder flow: violations, slack (flow) | 0, 0 ns | 0, 0.162 ns | | | met |
+| monotonic steps (sweep) | 15 | 15 | | | extracted |
+| slope error (sweep) | 0.05 mV/C | 0.0022 | no value | 0.0076 | extracted |
+| line deviation, codes 7 and 8 (sweep) | 4 mV (stretch 1.5) | 0.447 | no value | 0.456 | extracted |
+| adjacent step over mean step (sweep) | 0.5 to 1.5 | 0.969 to 1.025 | no value | 0.968 to 1.025 | extracted |
+| VOUT at 27 C, each code, mean -/+ 3 sigma (op, 30 samples) | 0.9 to 1.1 V | no value | | | extracted |
+| supply current, worst code (op) | 160 uA | 115.3 | | | extracted |
+| phase margin, core loop, every code (stability) | 50 deg | 98.1 | 100.5 | 93.6 | extracted |
+| phase margin, buffer loop, every code (stability) | 50 deg | 80.9 | 86.8 | 74.3 | extracted |
+| start-up settling after a 10 us ramp, worst of -40/27/125 C (startup) | 20 us | 10.7 | 12.0 | 8.6 | extracted |
+| output noise, code 15, 1 Hz to 1 MHz (noise) | 250 uVrms at slow | | 171.7 | | extracted |
+| PSRR at 1 kHz, worst code (psrr) | 45 dB, stretch | 36.1 | 36.3 | no value | extracted |
+| model against transistors (model) | 2 mV | not built | | | |
+| decoder bench and reset test (logic) | 0 | 0 and 0 | | | RTL and gates |
+| decoder flow: violations, slack (flow) | 0, 0 ns | 0, 0.162 ns | | | routed decoder |
 
 The project's own rows, from the same run:
 
-| row | limit | tt | slow | fast | status |
+| row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| line deviation, worst of all 16 codes (line_deviation_all) | 4 mV | 1.319 | 1.309 | 1.455 | met |
-| largest second difference of VOUT, every code (sweep_kink) | 0.5 mV | 0.193 | 0.121 | 0.097 | met |
-| sigma of VBE1 - VBE2, core at 27 C, 30 samples (core_mismatch) | 1.0 mV | 0.683 | | | met |
-| recovery from VA = VB = 0.62 V, 30 samples (startup_state) | 20 us | 7.7 | 7.4 | | met |
-| recovery after VDDA 3.0 to 1.0 to 3.0 V (brownout) | 20 us | 6.0 | 1.3 | | met |
-| VDDD held at 0 for 100 us (vddd_late) | one SW line high, VOUT within 1 % | 1 line, 0 % | | | met |
-| buffer gain error over 0.75 to 1.32 V at 3.0 V (buffer) | 0.1 % | | 0.0025 | 0.0076 | met |
-| level-shifter wake state and delay (lvlshift) | wake 1, 10 ns | 1, 2.66 | 1, 2.85 | 1, 2.73 | met |
-| resistor models keep TC and noise (resistors) | see signoff/katslope.toml | met | | | met |
+| line deviation, worst of all 16 codes (line_deviation_all) | 4 mV | 1.321 | no value | 1.453 | extracted |
+| largest second difference of VOUT, every code (sweep_kink) | 0.5 mV | 0.088 | no value | 0.092 | extracted |
+| sigma of VBE1 - VBE2, core at 27 C, 30 samples (core_mismatch) | 1.0 mV | 0.704 | | | extracted |
+| recovery from VA = VB = 0.62 V, 30 samples (startup_state) | 20 us | 7.0 to 7.8 over tt and slow | | | extracted |
+| recovery after VDDA 3.0 to 1.0 to 3.0 V (brownout) | 20 us | 6.0 | 3.2 | | extracted |
+| VDDD held at 0 for 100 us (vddd_late) | one SW line high, VOUT within 1 % | 1 line, 0 % | | | extracted |
+| buffer gain error over 0.75 to 1.32 V at 3.0 V (buffer) | 0.1 % | | 0.0025 | 0.0076 | extracted |
+| level-shifter wake state and delay (lvlshift) | wake 1, 10 ns | 1, 2.66 | 1, 2.85 | 1, 2.73 | schematic |
+| resistor models keep TC and noise (resistors) | see signoff/katslope.toml | met | | | unit resistors |
 
-The typical sweep of every code (doc/vout_vs_temperature.png, drawn by `make` from the sweep at tt):
+The drawn blocks, each from its own configuration in the same run (extracted, capacitance only), with layout/rules.py on each GDS:
+
+| block | area (um2) | own row | tt | slow | fast | LU.b worst distance (20 um) | wide-line space margin, Metal1 / Metal2-5 |
+|---|---|---|---|---|---|---|---|
+| kat_core | 17,594 | (VBE1 - VBE2)/(kT/q), 2.09 to 2.18 | 2.129 | 2.105 | 2.164 | 5.30 um | 0.03 / 0.16 um |
+| kat_amp | 16,108 | phase margin as a follower, 58 deg | 71.8 | 80.6 | 61.2 | 8.75 um | 1.00 / 0.13 um |
+| kat_ladder | 62,346 | R3 tap over R1a at code 8, 0.5900 to 0.5914 | 0.59066 | 0.59080 | 0.59078 | 0.78 um | 0.31 um / no neighbour |
+
+The planted layout fault (one Q2 unit left off the E2 wire, tests/faults/kat_core_q2_open.patch) is caught by LVS in the same run.
+
+One-off runs with `signoff sim` at one corner:
+
+RESULTS_SPOT
+
+The typical sweep of every code (doc/vout_vs_temperature.png, drawn by `make` from the schematic sweep at tt of commit a5672d5):
 
 ![VOUT against temperature, codes 0 to 15, typical, schematic](doc/vout_vs_temperature.png)
 
-The sweep, stability, psrr and noise benches run in two passes (benches/twopass.tcl). A power-up transient of the whole circuit at the corner runs through the codes, and its settled node voltages become the nodesets from which each code's operating point is solved, with ngspice's transient fallback switched off. Each code is swept from the corner temperature up to 125 C and down to -40 C in 2.5 C steps, and the 5 C grid of the figures is kept. doc/design_failures.md says why.
+The sweep, stability, psrr and noise benches run in two passes (benches/twopass.tcl). A power-up transient of the whole circuit at the corner runs through the codes, and its settled node voltages become the nodesets from which each code's operating point is solved, with ngspice's transient fallback switched off. Each code is swept from the corner temperature up to 125 C and down to -40 C in 2.5 C steps, and the 5 C grid of the figures is kept. doc/design_failures.md says why. The crossings of the locked corners are in doc/crossings.md.
 
-Budget notes. The amplifier draws about 39 uA against its 15 uA share and the buffer 27 uA against 25 uA, while the whole circuit stays at 115.3 uA against the 160 uA limit. The rsil strings of R2 and the ladder take about 34,000 um2 of resistor body, most of the 0.04 mm2 area target for the core, amplifier and ladder. CI takes longer than its 30 minute aim, and the 30 transient samples of the op bench are the largest part of it (about 100 core-minutes in the run of the rppd version before it).
+Budget notes. The amplifier draws about 39 uA against its 15 uA share and the buffer 27 uA against 25 uA, while the whole circuit stays at 115.3 uA against the 160 uA limit. The three drawn blocks take 96,048 um2, over the 0.04 mm2 target for the core, amplifier and ladder, mostly in the rsil ladder (62,346 um2). CI took 63 min 44 s against its 30 minute aim. About 12 minutes of it is layout/rules.py, whose latch-up search spends about two minutes on each Minkowski sum of a block's substrate ties, and the 30 transient samples of the op bench and the two sets of 30 startup_state samples take most of the rest.
 
 
 ## Using the repository
@@ -98,7 +116,7 @@ The leaf cells are xschem schematics in xschem/ (kat_ladder.sch is typed out by 
 | `make crossings` | runs each block's shortest bench at the crossings of signoff/crossings/corners.toml (slow and cold, fast and hot at 3.0 V, hbt against res), outside CI; doc/crossings.md holds what they gave |
 | `make rules` | measures latch-up rule LU.b and the wide-line spacing rules on every build/layout/*.gds with layout/rules.py, in the top cell named after the file |
 
-`make test` is the test command. A whole run takes about 35 minutes on 8 cores (35 min 25 s in the run above), and .ci/run installs what the build needs from Debian (tcl, tcllib, gnuplot-nox) and calls it. The rule script's tests need the klayout module of /opt/eda/bin/python3, which the machine image provides.
+`make test` is the test command. A whole run took 63 min 44 s on 8 cores in the run above, and .ci/run installs what the build needs from Debian (tcl, tcllib, gnuplot-nox) and calls it. The rule script's tests need the klayout module of /opt/eda/bin/python3, which the machine image provides.
 
 ## Sign-off
 

@@ -156,6 +156,16 @@ Fix: the trunk spans rows 1 to 9 of the array.
 ## Default solver on the extracted ladder
 
 The extracted kat_ladder holds about 21,700 capacitors, of which 18,500 couple two of its own nets. With them, the op bench of the whole circuit ran for over 16 minutes at tt without finishing on ngspice's default solver, against 2 min 19 s with only kat_core and kat_amp extracted, and the ladder's own DC bench ran for over 10 minutes. With KLU the same op deck took 3 min 17 s, and its VOUT at every code lay within 0.1 mV of the run with only kat_core and kat_amp extracted. The ladder bench took 2 s.
-Fix: every transient deck (powerup, op, startup, startup_state, brownout, vddd_late, buffer, core_mismatch) and the ladder bench select KLU, as the sweep, stability and psrr decks already did.
+Fix: every transient deck (powerup, op, startup, startup_state, brownout, vddd_late, buffer, core_mismatch) and the ladder bench were given KLU, as the sweep, stability and psrr decks already had. The transient decks went back to the default solver after the CI run in "Operating points lost with every drawn block extracted", when the whole circuit took the schematics again. The ladder bench keeps KLU.
 ngspice refuses .noise under KLU ("Noise simulation is not (yet) supported with 'option KLU'"), so the noise bench still needed the default solver, and its run at slow had not finished after 16 minutes.
-Fix, second part: the whole circuit takes the ladder from build/extracted/kat_ladder_grounded.spice, which scripts/ground_coupling.tcl writes from the netlist of `signoff extract` by moving each coupling capacitor to VSS at both ends with its full value. Every net keeps its total capacitance, and signoff checks that the file matches the schematic and holds at least half of Magic's capacitance. The ladder's own configuration still judges Magic's netlist as extracted. The noise bench at slow then took 1 min 5 s and read 171.68 uVrms, the same as on the schematic.
+Fix, second part: the whole circuit took the ladder from build/extracted/kat_ladder_grounded.spice, which scripts/ground_coupling.tcl writes from the netlist of `signoff extract` by moving each coupling capacitor to VSS at both ends with its full value. Every net keeps its total capacitance, and signoff checks that the file matches the schematic and holds at least half of Magic's capacitance. The ladder's own configuration still judges Magic's netlist as extracted. The noise bench at slow then took 1 min 5 s and read 171.68 uVrms, the same as on the schematic. The whole circuit later went back to the schematics (next entry), and `make` still writes the file for the extracted whole circuit.
+
+## Operating points lost with every drawn block extracted
+
+The clean-clone CI run of commit 6c2e02f simulated kat_core, kat_amp and kat_ladder from their extracted netlists in the whole circuit, with KLU in the transient decks. Three runs stopped, so their rows had no figure:
+- the slow sweep at code 1, where the first point converged but a later one did not, after a singular matrix at the bulk node of the drawn ladder switch x5 and failed gmin and source stepping;
+- psrr at fast, code 13, whose operating point failed from its nodesets;
+- mismatch sample 6 of the op bench at tt, on a timestep too small at 4.8 us of the supply ramp, in one npn13G2 of the extracted core.
+The three blocks passed their own configurations in the same run.
+We then tried the whole circuit with kat_ladder's schematic and kat_core and kat_amp extracted, with the default solver in the transient decks. One-off runs gave psrr at fast every operating point (35.7 dB) and op at tt six mismatch samples (every code within 0.964 to 1.026 V at 3 sigma of six samples), but the slow sweep lost code 3, again after a singular matrix at the bulk node of a ladder switch (ST[14]) and failed gmin and source stepping.
+Not fixed yet: the whole circuit simulates the schematics of all three drawn blocks with their estimated wire loads, as in the last green CI run, and the extracted whole circuit is listed in signoff/pending. The three blocks stay drawn and are judged extracted in their own configurations. No whole CI run of this state was made.
