@@ -92,7 +92,10 @@ The planted layout fault (one Q2 unit left off the E2 wire, tests/faults/kat_cor
 
 One-off runs with `signoff sim` at one corner:
 
-RESULTS_SPOT
+| run (commit 039edbc netlists, schematics of every block) | figures |
+|---|---|
+| sweep at slow | 15 monotonic steps, slope error 0.0133 mV/C, line deviation 0.471 mV at codes 7 and 8 and 1.309 mV over every code, steps 0.969 to 1.026, largest second difference 0.121 mV, all met, the same as in the run of a5672d5 |
+| op at tt, 4 mismatch samples | every code within 0.940 to 1.056 V at mean -/+ 3 sigma of the four samples, supply current 115.3 uA, met |
 
 The typical sweep of every code (doc/vout_vs_temperature.png, drawn by `make` from the schematic sweep at tt of commit a5672d5):
 
@@ -110,7 +113,8 @@ The leaf cells are xschem schematics in xschem/ (kat_ladder.sch is typed out by 
 | command | what it does |
 |---|---|
 | `make` | netlists every cell, synthesises the decoder, runs the typical sweep and draws doc/vout_vs_temperature.png |
-| `make test` | the CI entry: netlists and decoder from source, the project's own tests (`tclsh tests/run.tcl`), then `signoff run` on every configuration in signoff/ |
+| `make layout` | runs the Magic Tcl script of each drawn block (layout/kat_core.tcl, layout/kat_amp.tcl, layout/kat_ladder.tcl) and writes build/layout/CELL.gds |
+| `make test` | the CI entry: netlists, decoder and layouts from source, the project's own tests (`tclsh tests/run.tcl`), layout/rules.py on every layout (fails on a negative margin), then `signoff run` on every configuration in signoff/ |
 | `make taps` | redesigns the ladder taps from two whole-circuit sweeps at typical |
 | `make resistors`, `make choice` | the resistor benches of doc/port_notes.md |
 | `make crossings` | runs each block's shortest bench at the crossings of signoff/crossings/corners.toml (slow and cold, fast and hot at 3.0 V, hbt against res), outside CI; doc/crossings.md holds what they gave |
