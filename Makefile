@@ -12,6 +12,7 @@ KLAYOUT_PYTHON ?= /opt/eda/bin/python3
 export KLAYOUT_PYTHON
 CELLS := $(basename $(notdir $(wildcard xschem/kat_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/kat_*.tcl))
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
@@ -19,13 +20,19 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.
 
 all: netlists sweep-plot
 
-netlists: $(NETLISTS) build/kat_decode.spice
+netlists: $(NETLISTS) $(LVS_NETLISTS) build/kat_decode.spice
 
 # xschem exits 1 with no netlist when HOME has no .xschem or many start at once
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# LVS compares a drawn block without the estimated wire loads, which only the
+# schematic simulation uses and which signoff refuses as ideal elements.
+build/lvs/%.spice: build/xschem/%.spice
+	@mkdir -p build/lvs
+	grep -v ' cparasitic ' $< > $@
 
 build/kat_decode.spice build/kat_decode.v: rtl/kat_decode.sv scripts/synth_decode.tcl
 	yosys -q -c scripts/synth_decode.tcl
@@ -43,7 +50,7 @@ build/layout/%.gds: layout/%.tcl
 # ground, because .noise needs ngspice's default solver, which stalls on them.
 GROUNDED := build/extracted/kat_ladder_grounded.spice
 
-$(GROUNDED): build/layout/kat_ladder.gds build/xschem/kat_ladder.spice scripts/ground_coupling.tcl
+$(GROUNDED): build/layout/kat_ladder.gds build/lvs/kat_ladder.spice scripts/ground_coupling.tcl
 	signoff extract signoff/kat_ladder.toml kat_ladder
 	tclsh scripts/ground_coupling.tcl build/extracted/kat_ladder.spice VSS $@
 
