@@ -169,3 +169,8 @@ The clean-clone CI run of commit 6c2e02f simulated kat_core, kat_amp and kat_lad
 The three blocks passed their own configurations in the same run.
 We then tried the whole circuit with kat_ladder's schematic and kat_core and kat_amp extracted, with the default solver in the transient decks. One-off runs gave psrr at fast every operating point (35.7 dB) and op at tt six mismatch samples (every code within 0.964 to 1.026 V at 3 sigma of six samples), but the slow sweep lost code 3, again after a singular matrix at the bulk node of a ladder switch (ST[14]) and failed gmin and source stepping.
 Not fixed yet: the whole circuit simulates the schematics of all three drawn blocks with their estimated wire loads, as in the last green CI run, and the extracted whole circuit is listed in signoff/pending. The three blocks stay drawn and are judged extracted in their own configurations. No whole CI run of this state was made.
+
+## Wire loads in the drawn blocks' LVS
+
+With the whole circuit back on the schematics, the estimated wire loads went back into kat_core, kat_amp and kat_ladder, as the specification asks of a simulated schematic. signoff's LVS then refused all three blocks: "the schematic holds ideal elements, which can't be drawn" (the cparasitic instances).
+Fix: `make netlists` also writes build/lvs/CELL.spice, the xschem netlist without its cparasitic lines, and the three block configurations compare their layouts with it. The whole circuit simulates the netlist with the loads. A fresh clone of commit 1143951 built the layouts and passed signoff/kat_amp.toml, kat_core.toml (with its planted fault caught) and kat_ladder.toml.
