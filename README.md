@@ -47,7 +47,7 @@ kat_core, kat_amp and kat_ladder are drawn in Magic Tcl (layout/), and each is c
 - mismatch sample 6 of the op bench stopped on a timestep too small in the supply ramp (KLU, extracted core), so the VOUT rows under mismatch have no figure;
 - the psrr bench found no operating point for code 13 at fast.
 
-After that run we tried the whole circuit with kat_ladder's schematic and kat_core and kat_amp extracted, and the slow sweep then lost code 3. The whole circuit now simulates the schematics of all three drawn blocks with their estimated wire loads, as in the last green run (commit a5672d5), and the extracted whole circuit is listed in signoff/pending. No whole CI run of this state was made. The one-off runs of it are listed below. Figures in the tables are from the run of 6c2e02f, where "extracted" means that kat_core, kat_amp and kat_ladder were extracted (capacitance only) and the other blocks were schematics.
+After that run we tried the whole circuit with kat_ladder's schematic and kat_core and kat_amp extracted, and the slow sweep then lost code 3. The whole circuit now simulates the schematics of all three drawn blocks with their estimated wire loads, as in the last green run (commit a5672d5), and the extracted whole circuit is listed in signoff/pending. The drawn blocks keep their estimated wire loads for that simulation, and `make netlists` writes copies without them (build/lvs/) for LVS. A fresh clone of commit 1143951 built the layouts and passed the three block configurations again (SIGNOFF PASS, with the planted layout fault caught). No whole CI run of this state was made. The one-off runs of it are listed below. Figures in the tables are from the run of 6c2e02f, where "extracted" means that kat_core, kat_amp and kat_ladder were extracted (capacitance only) and the other blocks were schematics.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
