@@ -96,6 +96,7 @@ One-off runs with `signoff sim` at one corner:
 |---|---|
 | sweep at slow | 15 monotonic steps, slope error 0.0133 mV/C, line deviation 0.471 mV at codes 7 and 8 and 1.309 mV over every code, steps 0.969 to 1.026, largest second difference 0.121 mV, all met, the same as in the run of a5672d5 |
 | op at tt, 4 mismatch samples | every code within 0.940 to 1.056 V at mean -/+ 3 sigma of the four samples, supply current 115.3 uA, met |
+| psrr at fast, stability at tt | PSRR 35.7 dB (stretch, missed) with every operating point found; phase margin 98.8 deg (core) and 80.9 deg (buffer), met |
 | brownout, vddd_late, startup_state, psrr and noise at tt | recovery 6.0 us, one SW line high with VOUT 0 % off, recovery 7.6 us, PSRR 36.1 dB (stretch, missed), noise 203.7 uVrms; the rows met |
 
 The typical sweep of every code (doc/vout_vs_temperature.png, drawn by `make` from the schematic sweep at tt of commit a5672d5):
