@@ -46,8 +46,9 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "magic wrote no layout for $<"; exit 1; }
 
-# The whole circuit simulates the ladder with its coupling capacitors moved to
-# ground, because .noise needs ngspice's default solver, which stalls on them.
+# The extracted ladder with its coupling capacitors moved to ground, for a whole
+# circuit on extracted blocks (still pending), because .noise needs ngspice's
+# default solver, which stalls on them.
 GROUNDED := build/extracted/kat_ladder_grounded.spice
 
 $(GROUNDED): build/layout/kat_ladder.gds build/lvs/kat_ladder.spice scripts/ground_coupling.tcl
@@ -60,7 +61,7 @@ test: netlists layout unit rules signoff
 unit:
 	tclsh tests/run.tcl
 
-signoff: netlists layout $(GROUNDED)
+signoff: netlists layout
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
@@ -81,7 +82,7 @@ rules: layout
 	done
 
 # TYPICAL SWEEP WITH A PLOT
-sweep-plot: netlists layout $(GROUNDED)
+sweep-plot: netlists layout
 	signoff sim signoff/katslope.toml sweep --corner tt --samples 0
 	tclsh scripts/plot_sweep.tcl build/signoff/katslope.sim.sweep/spec/sweep/tt doc/vout_vs_temperature.png
 
@@ -96,7 +97,7 @@ choice: netlists
 	tclsh scripts/choice.tcl build/choice
 
 # Crossings of the locked corners, outside CI; doc/crossings.md holds what they gave.
-crossings: netlists layout $(GROUNDED)
+crossings: netlists layout
 	signoff sim signoff/crossings/katslope.toml startup lvlshift buffer core_mismatch stability --corner slow,fast_low --samples 0
 	signoff sim signoff/crossings/katslope.toml sweep --corner fast_low,hbt_wcs_res_bcs,hbt_bcs_res_wcs --samples 0
 
