@@ -158,7 +158,7 @@ Fix: the trunk spans rows 1 to 9 of the array.
 The extracted kat_ladder holds about 21,700 capacitors, of which 18,500 couple two of its own nets. With them, the op bench of the whole circuit ran for over 16 minutes at tt without finishing on ngspice's default solver, against 2 min 19 s with only kat_core and kat_amp extracted, and the ladder's own DC bench ran for over 10 minutes. With KLU the same op deck took 3 min 17 s, and its VOUT at every code lay within 0.1 mV of the run with only kat_core and kat_amp extracted. The ladder bench took 2 s.
 Fix: every transient deck (powerup, op, startup, startup_state, brownout, vddd_late, buffer, core_mismatch) and the ladder bench were given KLU, as the sweep, stability and psrr decks already had. The transient decks went back to the default solver after the CI run in "Operating points lost with every drawn block extracted", when the whole circuit took the schematics again. The ladder bench keeps KLU.
 ngspice refuses .noise under KLU ("Noise simulation is not (yet) supported with 'option KLU'"), so the noise bench still needed the default solver, and its run at slow had not finished after 16 minutes.
-Fix, second part: the whole circuit took the ladder from build/extracted/kat_ladder_grounded.spice, which scripts/ground_coupling.tcl writes from the netlist of `signoff extract` by moving each coupling capacitor to VSS at both ends with its full value. Every net keeps its total capacitance, and signoff checks that the file matches the schematic and holds at least half of Magic's capacitance. The ladder's own configuration still judges Magic's netlist as extracted. The noise bench at slow then took 1 min 5 s and read 171.68 uVrms, the same as on the schematic. The whole circuit later went back to the schematics (next entry), and `make` still writes the file for the extracted whole circuit.
+Fix, second part: the whole circuit took the ladder from build/extracted/kat_ladder_grounded.spice, which scripts/ground_coupling.tcl writes from the netlist of `signoff extract` by moving each coupling capacitor to VSS at both ends with its full value. Every net keeps its total capacitance, and signoff checks that the file matches the schematic and holds at least half of Magic's capacitance. The ladder's own configuration still judges Magic's netlist as extracted. The noise bench at slow then took 1 min 5 s and read 171.68 uVrms, the same as on the schematic. The whole circuit later went back to the schematics (next entry), and `make build/extracted/kat_ladder_grounded.spice` still writes the file for the extracted whole circuit.
 
 ## Operating points lost with every drawn block extracted
 

@@ -75,4 +75,4 @@ The areas are signoff's figures from the clean-clone CI run of commit 6c2e02f. E
 
 - The ladder has no dummy rows above and below the array, so its top and bottom rows see other neighbours than the inner rows. R3 lies beside R1a and R1b rather than among them, so a gradient across the array enters the R3 to R1 ratio.
 - R2 sits in kat_core, not among the ladder's units, because the blocks are drawn apart. The same rsil unit in the same orientation keeps the ratio of identical units.
-- For the extracted whole circuit, `make` writes the ladder's extracted netlist with every coupling capacitor moved to VSS at both ends (scripts/ground_coupling.tcl), because .noise needs ngspice's default solver and that solver stalls on the ladder's 18,500 coupling capacitors. The ladder's own configuration judges Magic's netlist as extracted.
+- For the extracted whole circuit, `make build/extracted/kat_ladder_grounded.spice` writes the ladder's extracted netlist with every coupling capacitor moved to VSS at both ends (scripts/ground_coupling.tcl), because .noise needs ngspice's default solver and that solver stalls on the ladder's 18,500 coupling capacitors. The ladder's own configuration judges Magic's netlist as extracted.
