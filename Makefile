@@ -12,7 +12,6 @@ KLAYOUT_PYTHON ?= /opt/eda/bin/python3
 export KLAYOUT_PYTHON
 CELLS := $(basename $(notdir $(wildcard xschem/kat_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/kat_*.tcl))
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
@@ -20,19 +19,13 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.
 
 all: netlists sweep-plot
 
-netlists: $(NETLISTS) $(LVS_NETLISTS) build/kat_decode.spice
+netlists: $(NETLISTS) build/kat_decode.spice
 
 # xschem exits 1 with no netlist when HOME has no .xschem or many start at once
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
-
-# LVS compares a drawn block without the estimated wire loads, which only the
-# schematic simulation uses and which signoff refuses as ideal elements.
-build/lvs/%.spice: build/xschem/%.spice
-	@mkdir -p build/lvs
-	grep -v ' cparasitic ' $< > $@
 
 build/kat_decode.spice build/kat_decode.v: rtl/kat_decode.sv scripts/synth_decode.tcl
 	yosys -q -c scripts/synth_decode.tcl
@@ -46,12 +39,19 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "magic wrote no layout for $<"; exit 1; }
 
-# The extracted ladder with its coupling capacitors moved to ground, for a whole
-# circuit on extracted blocks (still pending), because .noise needs ngspice's
-# default solver, which stalls on them.
-GROUNDED := build/extracted/kat_ladder_grounded.spice
+# EXTRACTED NETLISTS OF THE WHOLE CIRCUIT
+# signoff/katslope.toml simulates kat_core and kat_ladder from these copies of
+# signoff's extraction. kat_core's npn13G2 units get selft=0 back, as in the
+# schematic: with the kit card's thermal node the first Newton step of the
+# whole circuit reads NaN. The ladder's coupling capacitors move to ground,
+# because .noise needs ngspice's default solver, which stalls on them.
+SIM_EXTRACTED := build/extracted/kat_core_selft.spice build/extracted/kat_ladder_grounded.spice
 
-$(GROUNDED): build/layout/kat_ladder.gds build/lvs/kat_ladder.spice scripts/ground_coupling.tcl
+build/extracted/kat_core_selft.spice: build/layout/kat_core.gds build/xschem/kat_core.spice scripts/no_selfheat.tcl
+	signoff extract signoff/kat_core.toml kat_core
+	tclsh scripts/no_selfheat.tcl build/extracted/kat_core.spice $@
+
+build/extracted/kat_ladder_grounded.spice: build/layout/kat_ladder.gds build/xschem/kat_ladder.spice scripts/ground_coupling.tcl
 	signoff extract signoff/kat_ladder.toml kat_ladder
 	tclsh scripts/ground_coupling.tcl build/extracted/kat_ladder.spice VSS $@
 
@@ -61,7 +61,7 @@ test: netlists layout unit rules signoff
 unit:
 	tclsh tests/run.tcl
 
-signoff: netlists layout
+signoff: netlists layout $(SIM_EXTRACTED)
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
@@ -69,20 +69,28 @@ signoff: netlists layout
 	done
 
 # LAYOUT RULES
-# Each GDS is measured in its top cell of the same name. The glob is taken
-# when the recipe runs, so layouts written earlier in the same make count.
+# Each GDS is measured in its top cell of the same name, all at once, since
+# each takes minutes on one core. The glob is taken when the recipe runs, so
+# layouts written earlier in the same make count.
 rules: layout
 	@set -- build/layout/*.gds; \
 	if [ ! -e "$$1" ]; then echo "rules: no layout in build/layout"; exit 1; fi; \
+	rm -rf build/rules; mkdir -p build/rules; \
 	for gds in "$$@"; do \
-	    echo "rules $$gds"; \
-	    figures=$$($(KLAYOUT_PYTHON) layout/rules.py "$$gds" "$$(basename "$$gds" .gds)") || exit 1; \
-	    echo "$$figures"; \
-	    if echo "$$figures" | grep -q '_margin_um = -'; then echo "rules: $$gds breaks a measured rule"; exit 1; fi; \
+	    cell=$$(basename "$$gds" .gds); \
+	    ( $(KLAYOUT_PYTHON) layout/rules.py "$$gds" "$$cell" > build/rules/$$cell.txt 2>&1; \
+	      echo $$? > build/rules/$$cell.status ) & \
+	done; \
+	wait; \
+	for gds in "$$@"; do \
+	    cell=$$(basename "$$gds" .gds); \
+	    echo "rules $$gds"; cat build/rules/$$cell.txt; \
+	    if [ "$$(cat build/rules/$$cell.status)" != 0 ]; then echo "rules: layout/rules.py failed on $$gds"; exit 1; fi; \
+	    if grep -q '_margin_um = -' build/rules/$$cell.txt; then echo "rules: $$gds breaks a measured rule"; exit 1; fi; \
 	done
 
 # TYPICAL SWEEP WITH A PLOT
-sweep-plot: netlists layout
+sweep-plot: netlists layout $(SIM_EXTRACTED)
 	signoff sim signoff/katslope.toml sweep --corner tt --samples 0
 	tclsh scripts/plot_sweep.tcl build/signoff/katslope.sim.sweep/spec/sweep/tt doc/vout_vs_temperature.png
 
@@ -97,7 +105,7 @@ choice: netlists
 	tclsh scripts/choice.tcl build/choice
 
 # Crossings of the locked corners, outside CI; doc/crossings.md holds what they gave.
-crossings: netlists layout
+crossings: netlists layout $(SIM_EXTRACTED)
 	signoff sim signoff/crossings/katslope.toml startup lvlshift buffer core_mismatch stability --corner slow,fast_low --samples 0
 	signoff sim signoff/crossings/katslope.toml sweep --corner fast_low,hbt_wcs_res_bcs,hbt_bcs_res_wcs --samples 0
 

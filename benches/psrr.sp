@@ -26,10 +26,14 @@ Cload vout 0 10p
 Rload vout 0 50k
 
 * OPERATING POINT
-* optran switches off ngspice's transient fallback, so a point that Newton
-* cannot reach from the nodesets ends the run. keepopinfo keeps the operating
-* point for the core check.
-.option klu keepopinfo
+* optran switches off ngspice's transient fallback, so a point that Newton,
+* gmin or source stepping cannot reach from the nodesets ends the run. With
+* kat_core, kat_amp and kat_ladder extracted, code 12 at tt failed every
+* method at the default reltol of 1e-3; at 1e-4 (as in the sweep) codes 0 at
+* tt and 15 at fast still failed, and with rshunt as in the stability deck
+* all four converged by gmin stepping. keepopinfo keeps the operating point
+* for the core check.
+.option klu rshunt=1e12 reltol=1e-4 keepopinfo
 .csparam code = {code}
 
 .control

@@ -43,9 +43,11 @@ Ibuffer_inject 0 buffer_node dc 0 ac 0
 * ngspice's transient fallback, so a point that Newton, gmin or source
 * stepping cannot reach from the nodesets ends the run. rshunt (1 TOhm from
 * every node) let gmin stepping reach code 13 at fast with rsil units, where
-* every method failed without it. keepopinfo keeps each operating point for
-* the core check.
-.option klu rshunt=1e12 keepopinfo
+* every method failed without it. With kat_core, kat_amp and kat_ladder
+* extracted, code 5 at tt failed every method at the default reltol of 1e-3
+* and converged by gmin stepping at 1e-4, as in the sweep. keepopinfo keeps
+* each operating point for the core check.
+.option klu rshunt=1e12 reltol=1e-4 keepopinfo
 .csparam code = {code}
 
 .control

@@ -35,8 +35,11 @@ XMhold_va xdut.xloops.va clamp hold 0 sg13_hv_nmos w=100u l=0.45u ng=10
 XMhold_vb xdut.xloops.vb clamp hold 0 sg13_hv_nmos w=100u l=0.45u ng=10
 
 * With the default trtol of 7 some samples stop with a timestep too small in
-* Q1 as the clamps open; a tighter truncation error limit runs them.
-.options method=gear reltol=1e-4 trtol=1
+* Q1 as the clamps open; a tighter truncation error limit runs them. With
+* kat_core extracted, sample 2 at slow stopped on a timestep too small in a Q2
+* unit 3.3 us into the ramp; rshunt (1 TOhm from every node, under 1 pA at
+* VA) runs it.
+.options method=gear reltol=1e-4 trtol=1 rshunt=1e12
 .control
 save v(vout) v(xdut.xloops.va) v(xdut.xloops.vb) v(xdut.xloops.xref.xcore.e2)
 tran 100n 80u uic

@@ -73,12 +73,6 @@ proc switchBank {name x drains sources w l} {
     return $text
 }
 
-proc wireLoad {name x node farad} {
-    set text "C {sg13g2_pr/cap_cpara.sym} $x 600 0 0 {name=$name model=cparasitic C=$farad spiceprefix=X}\n"
-    append text [label $x 570 $node] [label $x 630 VSS]
-    return $text
-}
-
 lassign $argv tapsPath unitPath outPath
 if {$outPath eq ""} { error "usage: tclsh scripts/ladder.tcl TAPS_FILE UNIT_FILE OUT.sch" }
 set taps [readTaps $tapsPath]
@@ -116,9 +110,6 @@ set r3Lower [expr {$n3Last > 1 ? "C\[[expr {$n3Last - 1}]:1\],VSS" : "VSS"}]
 append body "C {sg13g2_pr/$model.sym} 400 0 0 0 {name=R3\[[expr {$n3Last - 1}]:0\] w=$w l=$l model=$model body=VSS spiceprefix=X b=0 m=1}\n"
 append body [label 400 -30 $r3Upper] [label 400 30 $r3Lower]
 append body [switchBank ST 400 $r3Taps VTAP 2u 0.45u]
-
-# wire loads of the strings and the tap bus
-append body [wireLoad C1 0 VA 30f] [wireLoad C2 100 VB 30f] [wireLoad C3 200 IR3 30f] [wireLoad C4 300 VTAP 80f]
 
 # ports
 set y -400

@@ -166,31 +166,3 @@ pF, UGF 0.6 to 2 MHz} 840 260 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1140 200 0 0 {name=CC2 model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 170 0 0 {name=l93 lab=Z}
 C {lab_pin.sym} 1140 230 0 0 {name=l94 lab=OUT}
-T {ESTIMATED WIRE LOADS} -300 380 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} -300 480 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -300 450 0 0 {name=l95 lab=IB}
-C {lab_pin.sym} -300 510 0 0 {name=l96 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -60 480 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -60 450 0 0 {name=l97 lab=PB}
-C {lab_pin.sym} -60 510 0 0 {name=l98 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 180 480 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 180 450 0 0 {name=l99 lab=TAIL}
-C {lab_pin.sym} 180 510 0 0 {name=l100 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 420 480 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 420 450 0 0 {name=l101 lab=INP}
-C {lab_pin.sym} 420 510 0 0 {name=l102 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 660 480 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 660 450 0 0 {name=l103 lab=INN}
-C {lab_pin.sym} 660 510 0 0 {name=l104 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 480 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 450 0 0 {name=l105 lab=D}
-C {lab_pin.sym} 900 510 0 0 {name=l106 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1140 480 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1140 450 0 0 {name=l107 lab=X}
-C {lab_pin.sym} 1140 510 0 0 {name=l108 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1380 480 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1380 450 0 0 {name=l109 lab=Z}
-C {lab_pin.sym} 1380 510 0 0 {name=l110 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1620 480 0 0 {name=CW9 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1620 450 0 0 {name=l111 lab=OUT}
-C {lab_pin.sym} 1620 510 0 0 {name=l112 lab=VSS}

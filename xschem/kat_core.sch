@@ -103,23 +103,6 @@ C {lab_pin.sym} 420 570 0 1 {name=l67 lab=E2}
 C {lab_pin.sym} 380 600 0 0 {name=l68 lab=E2}
 C {lab_pin.sym} 420 630 0 1 {name=l69 lab=VSS}
 C {lab_pin.sym} 420 600 0 1 {name=l70 lab=VSS}
-T {WIRE LOADS} 600 500 0 0 0.4 0.4 {}
-T {estimated from a 9 x 9 array about 60 um on a side} 600 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 600 570 0 0 {name=l71 lab=VA}
-C {lab_pin.sym} 600 630 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 600 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 700 570 0 0 {name=l73 lab=VB}
-C {lab_pin.sym} 700 630 0 0 {name=l74 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=C3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 800 570 0 0 {name=l75 lab=VG}
-C {lab_pin.sym} 800 630 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 600 0 0 {name=C4 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 900 570 0 0 {name=l77 lab=E2}
-C {lab_pin.sym} 900 630 0 0 {name=l78 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 600 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 570 0 0 {name=l79 lab=VCP}
-C {lab_pin.sym} 1000 630 0 0 {name=l80 lab=VSS}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -180 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -160 0 0 {name=p3 lab=VG}

@@ -158,7 +158,7 @@ Fix: the trunk spans rows 1 to 9 of the array.
 The extracted kat_ladder holds about 21,700 capacitors, of which 18,500 couple two of its own nets. With them, the op bench of the whole circuit ran for over 16 minutes at tt without finishing on ngspice's default solver, against 2 min 19 s with only kat_core and kat_amp extracted, and the ladder's own DC bench ran for over 10 minutes. With KLU the same op deck took 3 min 17 s, and its VOUT at every code lay within 0.1 mV of the run with only kat_core and kat_amp extracted. The ladder bench took 2 s.
 Fix: every transient deck (powerup, op, startup, startup_state, brownout, vddd_late, buffer, core_mismatch) and the ladder bench were given KLU, as the sweep, stability and psrr decks already had. The transient decks went back to the default solver after the CI run in "Operating points lost with every drawn block extracted", when the whole circuit took the schematics again. The ladder bench keeps KLU.
 ngspice refuses .noise under KLU ("Noise simulation is not (yet) supported with 'option KLU'"), so the noise bench still needed the default solver, and its run at slow had not finished after 16 minutes.
-Fix, second part: the whole circuit took the ladder from build/extracted/kat_ladder_grounded.spice, which scripts/ground_coupling.tcl writes from the netlist of `signoff extract` by moving each coupling capacitor to VSS at both ends with its full value. Every net keeps its total capacitance, and signoff checks that the file matches the schematic and holds at least half of Magic's capacitance. The ladder's own configuration still judges Magic's netlist as extracted. The noise bench at slow then took 1 min 5 s and read 171.68 uVrms, the same as on the schematic. The whole circuit later went back to the schematics (next entry), and `make build/extracted/kat_ladder_grounded.spice` still writes the file for the extracted whole circuit.
+Fix, second part: the whole circuit took the ladder from build/extracted/kat_ladder_grounded.spice, which scripts/ground_coupling.tcl writes from the netlist of `signoff extract` by moving each coupling capacitor to VSS at both ends with its full value. Every net keeps its total capacitance, and signoff checks that the file matches the schematic and holds at least half of Magic's capacitance. The ladder's own configuration still judges Magic's netlist as extracted. The noise bench at slow then took 1 min 5 s and read 171.68 uVrms, the same as on the schematic. The whole circuit went back to the schematics for a while (next entry) and takes this file again since.
 
 ## Operating points lost with every drawn block extracted
 
@@ -168,9 +168,23 @@ The clean-clone CI run of commit 6c2e02f simulated kat_core, kat_amp and kat_lad
 - mismatch sample 6 of the op bench at tt, on a timestep too small at 4.8 us of the supply ramp, in one npn13G2 of the extracted core.
 The three blocks passed their own configurations in the same run.
 We then tried the whole circuit with kat_ladder's schematic and kat_core and kat_amp extracted, with the default solver in the transient decks. One-off runs gave psrr at fast every operating point (35.7 dB) and op at tt six mismatch samples (every code within 0.964 to 1.026 V at 3 sigma of six samples), but the slow sweep lost code 3, again after a singular matrix at the bulk node of a ladder switch (ST[14]) and failed gmin and source stepping.
-Not fixed yet: the whole circuit simulates the schematics of all three drawn blocks with their estimated wire loads, as in the last green CI run, and the extracted whole circuit is listed in signoff/pending. The three blocks stay drawn and are judged extracted in their own configurations. No whole CI run of this state was made.
+Cause: `signoff extract` writes each npn13G2 of kat_core with its geometry only (`npn13g2 nx=1`), so the kit card's default selft=1 came back with its thermal node, which the schematic's instances switch off (see "No DC operating point for the whole circuit"). The powerup logs of the failed runs open with "The temperature limiting function received NaN", and the singular matrices named after it (ladder switch bulk nodes, the core's thermal node x180.t) follow from that NaN. A one-off slow sweep of code 1 with kat_core's npn13G2 units back at selft=0 read no NaN and no singular matrix.
+Fix: the whole circuit takes kat_core from build/extracted/kat_core_selft.spice, which scripts/no_selfheat.tcl writes from the netlist of `signoff extract` by adding selft=0 to each npn13G2 instance, and the ladder from the grounded netlist of the entry above. kat_amp is signoff's extraction as it is. The whole circuit simulates all three drawn blocks extracted again.
+
+## AC operating points and a start-up sample with every drawn block extracted
+
+With the three drawn blocks extracted and kat_core's self-heating off again, a run of signoff/katslope.toml on commit b260cf8 with the changes of the entry above (55 min 54 s on 8 cores) met every sweep row at every corner, but lost three figures:
+- stability at tt, code 5, and psrr at tt, code 12: from the same nodesets, Newton, gmin and source stepping all failed at ngspice's default reltol of 1e-3;
+- startup_state at slow, sample 2: a timestep too small in a Q2 unit of the extracted core, 3.3 us into the supply ramp.
+Rerun alone, both AC points converged by dynamic gmin stepping with reltol at 1e-4, the sweep's value, and not with itl1 raised to 500 at 1e-3. At reltol 1e-4 the stability bench then gave every code at every corner, but psrr lost code 0 at tt and code 15 at fast; with rshunt=1e12 added (1 TOhm from every node, as the stability and sweep decks already had) those two and the earlier two converged by gmin stepping. The start-up sample ran with rshunt=1e12 and recovered in 7.13 us, against 7.41 us for sample 3 without it.
+Fix: the stability and psrr decks solve at reltol 1e-4, psrr and startup_state add rshunt=1e12.
+
+## Time of CI with every drawn block extracted
+
+The sweep, stability and psrr benches each ran the same power-up transient of 180 us at every corner, about 7 to 12 minutes each with the extracted blocks, before their own runs.
+Fix: benches/twopass.tcl keeps each power-up's nodesets under a key of the corner header, the cells (without comment lines), the deck and the codes, in build/powerup/. The first bench of a corner runs it, and the others wait for it and take its nodesets (powerup_cached.txt in their folder says from where). A power-up that fails leaves nothing behind. The rule script runs on the three layouts at once.
 
 ## Wire loads in the drawn blocks' LVS
 
 With the whole circuit back on the schematics, the estimated wire loads went back into kat_core, kat_amp and kat_ladder, as the specification asks of a simulated schematic. signoff's LVS then refused all three blocks: "the schematic holds ideal elements, which can't be drawn" (the cparasitic instances).
-Fix: `make netlists` also writes build/lvs/CELL.spice, the xschem netlist without its cparasitic lines, and the three block configurations compare their layouts with it. The whole circuit simulates the netlist with the loads. A fresh clone of commit 1143951 built the layouts and passed signoff/kat_amp.toml, kat_core.toml (with its planted fault caught) and kat_ladder.toml.
+Fix, first: `make netlists` also wrote build/lvs/CELL.spice, the xschem netlist without its cparasitic lines, for the three block configurations. Fix, last: once the whole circuit simulated the three blocks extracted again (entry above), their schematics lost the estimated wire loads, and every configuration compares the layouts with the xschem netlists themselves.

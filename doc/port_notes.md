@@ -63,7 +63,7 @@ rsil is the straightest, by about 0.3 mV, and every type meets the 4 mV limit an
 
 ## Layout
 
-kat_core, kat_amp and kat_ladder are drawn by one Magic Tcl script each (layout/kat_core.tcl, layout/kat_amp.tcl, layout/kat_ladder.tcl, `make layout`). The start-up circuit, buffer, level shifters and decoder stay schematic, and there is no top-level layout. Each block is judged on its extracted netlist (capacitance only) in its own configuration. The whole circuit still takes their schematics with estimated wire loads, because with the extracted blocks some operating points of the sweep, psrr and op benches were lost (Design failures, "Operating points lost with every drawn block extracted"), and signoff/pending lists it.
+kat_core, kat_amp and kat_ladder are drawn by one Magic Tcl script each (layout/kat_core.tcl, layout/kat_amp.tcl, layout/kat_ladder.tcl, `make layout`). The start-up circuit, buffer, level shifters and decoder stay schematic, and there is no top-level layout. Each block is judged on its extracted netlist (capacitance only) in its own configuration, and every whole-circuit bench simulates the three blocks extracted, so their schematics carry no estimated wire loads.
 
 | block | size (um) | area (um2) | matching |
 |---|---|---|---|
@@ -75,4 +75,5 @@ The areas are signoff's figures from the clean-clone CI run of commit 6c2e02f. E
 
 - The ladder has no dummy rows above and below the array, so its top and bottom rows see other neighbours than the inner rows. R3 lies beside R1a and R1b rather than among them, so a gradient across the array enters the R3 to R1 ratio.
 - R2 sits in kat_core, not among the ladder's units, because the blocks are drawn apart. The same rsil unit in the same orientation keeps the ratio of identical units.
-- For the extracted whole circuit, `make build/extracted/kat_ladder_grounded.spice` writes the ladder's extracted netlist with every coupling capacitor moved to VSS at both ends (scripts/ground_coupling.tcl), because .noise needs ngspice's default solver and that solver stalls on the ladder's 18,500 coupling capacitors. The ladder's own configuration judges Magic's netlist as extracted.
+- For the whole circuit, make writes the ladder's extracted netlist with every coupling capacitor moved to VSS at both ends (scripts/ground_coupling.tcl, build/extracted/kat_ladder_grounded.spice), because .noise needs ngspice's default solver and that solver stalls on the ladder's 18,500 coupling capacitors. The ladder's own configuration judges Magic's netlist as extracted.
+- For the whole circuit, make writes kat_core's extracted netlist with selft=0 on each npn13G2 (scripts/no_selfheat.tcl, build/extracted/kat_core_selft.spice), as its schematic has: Magic writes only the devices' geometry, and the card's thermal node makes the first Newton step read NaN (Design failures, "Operating points lost with every drawn block extracted"). kat_core's own configuration judges Magic's netlist as extracted, with the card's self-heating.
