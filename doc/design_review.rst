@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of katslope was read against the specification before any circuit was drawn, by reviewers who had no part in it, and the plan was then changed. A second reading of the plan added one case on how the mismatch rows are judged, and a reading of the whole circuit at every corner added rows 12 to 15. The table keeps each failing case, the fix, and the test or run that covers it, with its result where it has run. Every result is from the schematic. A figure comes from the clean-clone CI run of ``make test`` on commit a5672d5 unless it says otherwise; the others come from ``signoff sim signoff/katslope.toml BENCH --corner CORNER`` or from the make target named.
+The plan of katslope was read against the specification before any circuit was drawn, by reviewers who had no part in it, and the plan was then changed. A second reading of the plan added one case on how the mismatch rows are judged, and a reading of the whole circuit at every corner added rows 12 to 15. The table keeps each failing case, the fix, and the test or run that covers it, with its result where it has run. A figure comes from the clean-clone CI run of ``make test`` on commit e848783 unless it says otherwise, in which every whole-circuit bench simulated kat_core, kat_amp and kat_ladder from their extracted layouts (capacitance only) and the other blocks from their schematics; the others come from ``signoff sim signoff/katslope.toml BENCH --corner CORNER`` or from the make target named, on the schematics of every block.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan of katslope was read against the specification before any circuit was d
      - One npn13G2 at Q1 and eight at Q2: the kit draws one 10 % area sigma per instance, so the bipolars alone move VOUT by about 119 mV at 3 sigma at code 15.
      - serious
      - Q1 nine units and Q2 72 units, each a separate instance.
-     - core_mismatch bench (30 samples, 27 C), sigma of VBE1 - VBE2: 0.683 mV at tt with the core mirror in 10/8 units, met (1.018 mV with the 20/4 mirror). Over 100 samples, run once outside CI, it reads 0.986 mV, and the kit's 10 % area sigma alone predicts 0.94 mV, so the margin is thin. op bench rows vout27_low and vout27_high: 0.953 V and 1.047 V at tt, 30 samples, met.
+     - core_mismatch bench (30 samples, 27 C), sigma of VBE1 - VBE2: 0.704 mV at tt with the core mirror in 10/8 units, met (1.018 mV with the 20/4 mirror, schematic). Over 100 samples, run once outside CI on the schematic, it reads 0.986 mV, and the kit's 10 % area sigma alone predicts 0.94 mV, so the margin is thin. op bench rows vout27_low and vout27_high: 0.953 V and 1.042 V at tt, 30 samples, met.
    * - 2
      - First-order alpha and beta leave slopes up to 0.2 mV/C off, because of the card's TNF and the resistor setting the current.
      - serious
@@ -31,12 +31,12 @@ The plan of katslope was read against the specification before any circuit was d
      - A second state with current in R1a and R1b but none in the bipolars survives a start-up that senses VG or the mirror current.
      - serious
      - kat_startup senses a unit npn13G2 on VA and kicks VG until Q1 runs, and draws under 10 nA afterwards.
-     - startup bench (codes 0 and 15): at most 10.7 us at tt, 12.0 us at slow and 8.5 us at fast, each at -40, 27 and 125 C, met. startup_state bench from VA = VB = 0.62 V with 30 samples: 7.4 to 7.7 us at tt and 6.9 to 7.4 us at slow over the 30 samples, met. brownout bench: 6.0 us at tt and 1.3 us at slow, met.
+     - startup bench (codes 0 and 15): at most 10.7 us at tt, 12.0 us at slow and 8.6 us at fast, each at -40, 27 and 125 C, met. startup_state bench from VA = VB = 0.62 V with 30 samples: 7.5 to 7.8 us at tt and 7.0 to 7.4 us at slow over the 30 samples, met. brownout bench: 6.0 us at tt and 3.2 us at slow, met.
    * - 5
      - A buffer input range of 0.85 to 1.20 V leaves 4 mV at code 15 and 125 C, and nothing at 2 sigma.
      - serious
      - Buffer input range 0.75 to 1.32 V with a PMOS input pair.
-     - buffer bench over 0.75 to 1.32 V at slow, -40 C and at fast, 125 C, 3.0 V: 0.0016 % at slow and 0.011 % at fast, met.
+     - buffer bench over 0.75 to 1.32 V at slow, -40 C and at fast, 125 C, 3.0 V: 0.0025 % at slow and 0.0076 % at fast, met.
    * - 6
      - slope_error had no budget; the hbt and res crossings move code 0 by up to -0.052 mV/C, and the locked corners never show it.
      - serious
@@ -46,7 +46,7 @@ The plan of katslope was read against the specification before any circuit was d
      - R2 drawn apart from the ladder unit breaks the cancellation of the kit's mismatch mean and of rppd's end-resistance coefficient.
      - minor
      - R1, R2 and R3 built from one unit, R2 twenty units.
-     - sweep at tt, code 15: slope 2.000 mV/C at tt, code 15 (0.0002 mV/C off). op bench, sample mean against the nominal run: at code 15 the sample mean is 0.9982 V against 0.9979 V in the nominal run.
+     - sweep at tt, code 15: slope 2.000 mV/C at tt, code 15 (0.0002 mV/C off). op bench, sample mean against the nominal run: at code 15 the sample mean of 30 samples is 0.9999 V against 1.0024 V in the nominal run.
    * - 8
      - The amplifier bias falls to 0.37 of its code-0 value at code 15, slow, and its noise then breaks the noise budget.
      - minor
@@ -56,32 +56,32 @@ The plan of katslope was read against the specification before any circuit was d
      - The line-deviation shares were added as root-sum-square although they are fixed curve shapes.
      - minor
      - Shares added linearly to 1.0 mV; the resistor type chosen by a bench.
-     - resistor-choice bench at codes 7 and 8: rsil 0.41 and 0.51 mV, rppd 0.69 and 0.78 mV, rhigh 1.32 and 1.40 mV, with equal noise for all three once the noise deck left the transient fallback; rsil is used. sweep, line_dev_mv: 0.445 mV at tt, 0.471 mV at slow and 0.457 mV at fast, met.
+     - resistor-choice bench at codes 7 and 8: rsil 0.41 and 0.51 mV, rppd 0.69 and 0.78 mV, rhigh 1.32 and 1.40 mV, with equal noise for all three once the noise deck left the transient fallback; rsil is used. sweep, line_dev_mv: 0.445 mV at tt, 0.471 mV at slow and 0.458 mV at fast, met.
    * - 10
      - With VDDD absent or late, the symmetric level shifters keep a random pattern, so VTAP floats or R3 taps are shorted.
      - minor
      - Every shifter wakes in a fixed state with VDDD absent, bit 0 high, so the ladder sits at code 0.
-     - lvlshift bench, wake_ok at tt: 1. vddd_late bench (VDDD at 0 for 100 us): one SW line high and VOUT within 0.001 % of its code-0 value at tt, met; the planted fault tests/faults/shift0_no_wake.patch is caught by this row.
+     - lvlshift bench, wake_ok at tt: 1. vddd_late bench (VDDD at 0 for 100 us): one SW line high and VOUT within 0.001 % of its code-0 value at tt (printed as 0 %), met; the planted fault tests/faults/shift0_no_wake.patch is caught by this row.
    * - 11
      - The rows vout27_low and vout27_high take the extreme over the codes before the statistics. A 2.5 mV sigma error in dVBE gives code 15 a 3-sigma range of 0.892 to 1.108 V, yet the minimum over codes has a mean - 3 sigma of 0.907 V and passes.
      - serious
      - The op bench prints VOUT for every code, and the rows vout27_code0 to vout27_code15 hold each code's own mean - 3 sigma and mean + 3 sigma to 0.9 V and 1.1 V.
-     - op bench at tt with 30 samples: every code within 0.949 to 1.050 V, met.
+     - op bench at tt with 30 samples: every code within 0.949 to 1.046 V, met.
    * - 12
      - At slow, the eleven codes whose first sweep point came from ngspice's transient fallback zig-zag by 2 to 4 mV in dVBE between neighbouring 5 C points and read 22 to 28 mV of line deviation, while VA - VB stays smooth. At fast, codes 1 and 4 fell back and read 3.1 and 4.2 mV.
      - serious
      - No operating point comes from the fallback. The sweep, stability, psrr and noise benches take nodesets from a power-up transient of the whole circuit (benches/twopass.tcl), refuse the fallback, and fail when Newton, gmin or source stepping cannot reach the point. Each code is swept both ways from the corner temperature in 2.5 C steps.
-     - sweep bench at tt, slow and fast: line deviation at codes 7 and 8 of 0.445, 0.471 and 0.457 mV; sweep_kink row (largest second difference over every code, 0.5 mV) 0.193 mV at tt, 0.121 mV at slow and 0.097 mV at fast; met. No log of a judged run holds "Transient op started", because benches/twopass.tcl fails on that line. tests/twopass.test and tests/netlist.test: pass.
+     - sweep bench at tt, slow and fast: line deviation at codes 7 and 8 of 0.445, 0.471 and 0.458 mV; sweep_kink row (largest second difference over every code, 0.5 mV) 0.088 mV at tt, 0.121 mV at slow and 0.097 mV at fast; met. No log of a judged run holds "Transient op started", because benches/twopass.tcl fails on that line. tests/twopass.test and tests/netlist.test: pass.
    * - 13
      - No phase margin at any corner and no noise at slow was measured, for the same reason.
      - serious
      - As in row 12.
-     - stability bench, every code: core loop 98.8 deg at tt, 101.1 deg at slow and 94.4 deg at fast, buffer loop 80.9, 86.8 and 74.3 deg; noise bench at slow, code 15: 171.7 uVrms; all met. psrr bench at every corner: 36.1, 36.3 and 35.7 dB, against the 45 dB stretch row.
+     - stability bench, every code: core loop 98.1 deg at tt, 100.5 deg at slow and 93.6 deg at fast, buffer loop 80.9, 86.8 and 74.3 deg; noise bench at slow, code 15: 171.7 uVrms; all met. psrr bench at every corner: 36.1, 36.3 and 35.7 dB, against the 45 dB stretch row.
    * - 14
      - The locked line-deviation row looks at codes 7 and 8 only, so the corrupted code 4 at fast passed unseen, and the deviation grows with the code (0.1 mV at code 2, 1.48 mV at code 15, tt).
      - minor
      - A project row holds the largest line deviation over all 16 codes to the specification's 4 mV at every corner.
-     - sweep bench, line_deviation_all: 1.319 mV at tt, 1.309 mV at slow and 1.455 mV at fast, met.
+     - sweep bench, line_deviation_all: 1.320 mV at tt, 1.309 mV at slow and 1.456 mV at fast, met.
    * - 15
      - An own least-squares fit of the typical sweep, a 1 C grid and supply steps of 3.0 V and 3.6 V agree with the project's figures where the operating point was good.
      - none

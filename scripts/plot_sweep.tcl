@@ -33,7 +33,7 @@ set grid
 set key off
 set cbrange \[0:15\]
 set cblabel 'code'
-set title 'katslope VOUT, codes 0 to 15, typical, schematic'
+set title 'katslope VOUT, codes 0 to 15, typical, core, amplifier and ladder extracted'
 plot for \[code=0:15\] '$data' index code using 1:2 with lines lw 1.2 lc palette cb code"
 close $channel
 exec gnuplot $script

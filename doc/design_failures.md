@@ -177,12 +177,12 @@ With the three drawn blocks extracted and kat_core's self-heating off again, a r
 - stability at tt, code 5, and psrr at tt, code 12: from the same nodesets, Newton, gmin and source stepping all failed at ngspice's default reltol of 1e-3;
 - startup_state at slow, sample 2: a timestep too small in a Q2 unit of the extracted core, 3.3 us into the supply ramp.
 Rerun alone, both AC points converged by dynamic gmin stepping with reltol at 1e-4, the sweep's value, and not with itl1 raised to 500 at 1e-3. At reltol 1e-4 the stability bench then gave every code at every corner, but psrr lost code 0 at tt and code 15 at fast; with rshunt=1e12 added (1 TOhm from every node, as the stability and sweep decks already had) those two and the earlier two converged by gmin stepping. The start-up sample ran with rshunt=1e12 and recovered in 7.13 us, against 7.41 us for sample 3 without it.
-Fix: the stability and psrr decks solve at reltol 1e-4, psrr and startup_state add rshunt=1e12.
+Fix: the stability and psrr decks solve at reltol 1e-4, psrr and startup_state add rshunt=1e12. The clean-clone CI run of commit e848783 then gave every row of the whole circuit a figure at every corner, with the three blocks extracted, and no judged log held "Transient op started".
 
 ## Time of CI with every drawn block extracted
 
 The sweep, stability and psrr benches each ran the same power-up transient of 180 us at every corner, about 7 to 12 minutes each with the extracted blocks, before their own runs.
-Fix: benches/twopass.tcl keeps each power-up's nodesets under a key of the corner header, the cells (without comment lines), the deck and the codes, in build/powerup/. The first bench of a corner runs it, and the others wait for it and take its nodesets (powerup_cached.txt in their folder says from where). A power-up that fails leaves nothing behind. The rule script runs on the three layouts at once.
+Fix: benches/twopass.tcl keeps each power-up's nodesets under a key of the corner header, the cells (without comment lines), the deck and the codes, in build/powerup/. The first bench of a corner runs it, and the others wait for it and take its nodesets (powerup_cached.txt in their folder says from where). A power-up that fails leaves nothing behind. The rule script runs on the three layouts at once. The clean-clone CI run of commit e848783 took 63 min 17 s, against 63 min 44 s for that of 6c2e02f, in which three benches had stopped early; it is still over the 30 minute aim, because the 31 op runs and 60 startup_state runs of the whole circuit with the extracted ladder take most of the katslope configuration's 52 minutes.
 
 ## Wire loads in the drawn blocks' LVS
 
