@@ -56,7 +56,16 @@ build/extracted/kat_ladder_grounded.spice: build/layout/kat_ladder.gds build/xsc
 	tclsh scripts/ground_coupling.tcl build/extracted/kat_ladder.spice VSS $@
 
 # UNIT TESTS AND SIGN-OFF
-test: netlists layout unit rules signoff
+# The rule script runs on one core per layout beside the sign-off runs, and
+# its figures are printed once both have ended; either failing fails the test.
+test: netlists layout unit $(SIM_EXTRACTED)
+	@mkdir -p build; \
+	$(MAKE) --no-print-directory rules > build/rules.log 2>&1 & rules=$$!; \
+	$(MAKE) --no-print-directory signoff; signoff_status=$$?; \
+	wait $$rules; rules_status=$$?; \
+	cat build/rules.log; \
+	if [ $$rules_status -ne 0 ]; then echo "test: make rules failed"; fi; \
+	[ $$signoff_status -eq 0 ] && [ $$rules_status -eq 0 ]
 
 unit:
 	tclsh tests/run.tcl

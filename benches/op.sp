@@ -30,7 +30,9 @@ Xdut vdda vddd 0 code3 code2 code1 code0 rstn vout katslope
 Cload vout 0 10p
 Rload vout 0 50k
 
-.options method=gear reltol=1e-4
+* KLU: with the drawn blocks extracted it ran the typical run faster than the
+* default solver (203 s against 281 s), with the same VOUT at every code.
+.options klu method=gear reltol=1e-4
 .control
 * no transient fallback for the operating point
 optran 1 1 1 0 1u 0

@@ -21,8 +21,10 @@ Rload vout 0 50k
 
 * With the default trtol of 7 the slow corner at -40 C stopped on a timestep
 * too small in Q1 a few us into the ramp. interp writes every node on a 1 us
-* grid, which keeps the raw file of all nodes small.
-.options method=gear reltol=1e-4 trtol=1 interp
+* grid, which keeps the raw file of all nodes small. KLU: with the drawn
+* blocks extracted it ran the slow power-up in 2.5 min, and every node at
+* the sample times lay within 0.2 uV of the default solver's.
+.options klu method=gear reltol=1e-4 trtol=1 interp
 
 .control
 tran 1u $&powerup_stop uic

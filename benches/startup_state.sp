@@ -38,8 +38,9 @@ XMhold_vb xdut.xloops.vb clamp hold 0 sg13_hv_nmos w=100u l=0.45u ng=10
 * Q1 as the clamps open; a tighter truncation error limit runs them. With
 * kat_core extracted, sample 2 at slow stopped on a timestep too small in a Q2
 * unit 3.3 us into the ramp; rshunt (1 TOhm from every node, under 1 pA at
-* VA) runs it.
-.options method=gear reltol=1e-4 trtol=1 rshunt=1e12
+* VA) runs it. KLU ran slow samples 2 and 5 in 60 s against 71 s for the
+* default solver on sample 2, with the same recovery times.
+.options klu method=gear reltol=1e-4 trtol=1 rshunt=1e12
 .control
 save v(vout) v(xdut.xloops.va) v(xdut.xloops.vb) v(xdut.xloops.xref.xcore.e2)
 tran 100n 80u uic
