@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of katslope was read against the specification before any circuit was drawn, by reviewers who had no part in it, and the plan was then changed. A second reading of the plan added one case on how the mismatch rows are judged, and a reading of the whole circuit at every corner added rows 12 to 15. The table keeps each failing case, the fix, and the test or run that covers it, with its result where it has run. A figure comes from the clean-clone CI run of ``make test`` on commit e848783 unless it says otherwise, in which every whole-circuit bench simulated kat_core, kat_amp and kat_ladder from their extracted layouts (capacitance only) and the other blocks from their schematics; the others come from ``signoff sim signoff/katslope.toml BENCH --corner CORNER`` or from the make target named, on the schematics of every block.
+The plan of katslope was read against the specification before any circuit was drawn, by reviewers who had no part in it, and the plan was then changed. A second reading of the plan added one case on how the mismatch rows are judged, and a reading of the whole circuit at every corner added rows 12 to 15. The table keeps each failing case, the fix, and the test or run that covers it, with its result where it has run. A figure comes from the clean-clone CI run of ``make test`` on commit 0d10725 unless it says otherwise, in which every whole-circuit bench simulated kat_core, kat_amp and kat_ladder from their extracted layouts (capacitance only) and the other blocks from their schematics; the others come from ``signoff sim signoff/katslope.toml BENCH --corner CORNER`` or from the make target named, on the schematics of every block.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ The plan of katslope was read against the specification before any circuit was d
      - At slow, the eleven codes whose first sweep point came from ngspice's transient fallback zig-zag by 2 to 4 mV in dVBE between neighbouring 5 C points and read 22 to 28 mV of line deviation, while VA - VB stays smooth. At fast, codes 1 and 4 fell back and read 3.1 and 4.2 mV.
      - serious
      - No operating point comes from the fallback. The sweep, stability, psrr and noise benches take nodesets from a power-up transient of the whole circuit (benches/twopass.tcl), refuse the fallback, and fail when Newton, gmin or source stepping cannot reach the point. Each code is swept both ways from the corner temperature in 2.5 C steps.
-     - sweep bench at tt, slow and fast: line deviation at codes 7 and 8 of 0.445, 0.471 and 0.458 mV; sweep_kink row (largest second difference over every code, 0.5 mV) 0.088 mV at tt, 0.121 mV at slow and 0.097 mV at fast; met. No log of a judged run holds "Transient op started", because benches/twopass.tcl fails on that line. tests/twopass.test and tests/netlist.test: pass.
+     - sweep bench at tt, slow and fast: line deviation at codes 7 and 8 of 0.445, 0.471 and 0.458 mV; sweep_kink row (largest second difference over every code, 0.5 mV) 0.088 mV at tt, 0.105 mV at slow and 0.097 mV at fast; met. No log of a judged run holds "Transient op started", because benches/twopass.tcl fails on that line. tests/twopass.test and tests/netlist.test: pass.
    * - 13
      - No phase margin at any corner and no noise at slow was measured, for the same reason.
      - serious
@@ -81,7 +81,7 @@ The plan of katslope was read against the specification before any circuit was d
      - The locked line-deviation row looks at codes 7 and 8 only, so the corrupted code 4 at fast passed unseen, and the deviation grows with the code (0.1 mV at code 2, 1.48 mV at code 15, tt).
      - minor
      - A project row holds the largest line deviation over all 16 codes to the specification's 4 mV at every corner.
-     - sweep bench, line_deviation_all: 1.320 mV at tt, 1.309 mV at slow and 1.456 mV at fast, met.
+     - sweep bench, line_deviation_all: 1.320 mV at tt, 1.312 mV at slow and 1.456 mV at fast, met.
    * - 15
      - An own least-squares fit of the typical sweep, a 1 C grid and supply steps of 3.0 V and 3.6 V agree with the project's figures where the operating point was good.
      - none

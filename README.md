@@ -41,7 +41,7 @@ Every resistor is a whole number of one rsil unit, so only ratios of identical u
 
 ## Results
 
-kat_core, kat_amp and kat_ladder are drawn in Magic Tcl (layout/), and each is clean in the kit's KLayout DRC deck and matches its schematic in netgen LVS under its own signoff configuration. Every whole-circuit bench simulates these three blocks from their extracted layouts (capacitance only) and the start-up circuit, buffer, level shifters and decoder from their schematics. The figures below are from the clean-clone run of `.ci/run` (`make test`) on commit e848783, with an empty HOME on 8 cores, which took 63 min 17 s and ended in SIGNOFF OPEN for katslope and SIGNOFF PASS for the three block configurations. signoff's own table says "on the schematic" for every whole-circuit row, because four blocks have no layout; "extracted" below means kat_core, kat_amp and kat_ladder extracted and the rest schematic. No log of a judged whole-circuit run in it holds "Transient op started".
+kat_core, kat_amp and kat_ladder are drawn in Magic Tcl (layout/), and each is clean in the kit's KLayout DRC deck and matches its schematic in netgen LVS under its own signoff configuration. Every whole-circuit bench simulates these three blocks from their extracted layouts (capacitance only) and the start-up circuit, buffer, level shifters and decoder from their schematics. The figures below are from the clean-clone run of `.ci/run` (`make test`) on commit 0d10725, with an empty HOME on 8 cores, which took 48 min 7 s and ended in SIGNOFF OPEN for katslope and SIGNOFF PASS for the three block configurations. The run before it, on commit e848783 without KLU in the power-up, op and startup_state decks, also ended in SIGNOFF OPEN (63 min 17 s), and its figures differ from these only in the slow sweep (line deviation over every code 1.309 mV, largest second difference 0.121 mV). signoff's own table says "on the schematic" for every whole-circuit row, because four blocks have no layout; "extracted" below means kat_core, kat_amp and kat_ladder extracted and the rest schematic. No log of a judged whole-circuit run in it holds "Transient op started".
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -66,8 +66,8 @@ The project's own rows, from the same run:
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| line deviation, worst of all 16 codes (line_deviation_all) | 4 mV | 1.320 | 1.309 | 1.456 | extracted |
-| largest second difference of VOUT, every code (sweep_kink) | 0.5 mV | 0.088 | 0.121 | 0.097 | extracted |
+| line deviation, worst of all 16 codes (line_deviation_all) | 4 mV | 1.320 | 1.312 | 1.456 | extracted |
+| largest second difference of VOUT, every code (sweep_kink) | 0.5 mV | 0.088 | 0.105 | 0.097 | extracted |
 | sigma of VBE1 - VBE2, core at 27 C, 30 samples (core_mismatch) | 1.0 mV | 0.704 | | | extracted |
 | recovery from VA = VB = 0.62 V, 30 samples (startup_state) | 20 us | 7.51 to 7.77 | 7.03 to 7.44 | | extracted |
 | recovery after VDDA 3.0 to 1.0 to 3.0 V (brownout) | 20 us | 6.0 | 3.2 | | extracted |
@@ -86,7 +86,7 @@ The drawn blocks, each from its own configuration in the same run (extracted, ca
 
 The planted layout fault (one Q2 unit left off the E2 wire, tests/faults/kat_core_q2_open.patch) is caught by LVS, and the two planted circuit faults of signoff/katslope.toml by their rows, in the same run.
 
-The typical sweep of every code (doc/vout_vs_temperature.png, drawn by scripts/plot_sweep.tcl from the sweep at tt of the run above, kat_core, kat_amp and kat_ladder extracted):
+The typical sweep of every code (doc/vout_vs_temperature.png, drawn by scripts/plot_sweep.tcl from the sweep at tt of the CI run of e848783, kat_core, kat_amp and kat_ladder extracted):
 
 ![VOUT against temperature, codes 0 to 15, typical, core, amplifier and ladder extracted](doc/vout_vs_temperature.png)
 
@@ -94,7 +94,7 @@ The sweep, stability, psrr and noise benches run in two passes (benches/twopass.
 
 For the whole circuit, make writes two copies of signoff's extraction: kat_core with selft=0 on its npn13G2 units, as in its schematic (scripts/no_selfheat.tcl), and kat_ladder with its coupling capacitors moved to ground (scripts/ground_coupling.tcl). doc/port_notes.md says why.
 
-Budget notes. The amplifier draws about 39 uA against its 15 uA share and the buffer 27 uA against 25 uA, while the whole circuit stays at 115.3 uA against the 160 uA limit. The three drawn blocks take 96,048 um2, over the 0.04 mm2 target for the core, amplifier and ladder, mostly in the rsil ladder (62,346 um2). CI took 63 min 17 s against its 30 minute aim. The katslope configuration took about 52 min of it (2,998 s for its rows and 86 s for its faults), and layout/rules.py about 11 min with the three layouts measured at once, where the latch-up search of kat_core takes longest (a Minkowski sum of its substrate ties); the three block configurations took under a minute. Within katslope, the 31 transient runs of the op bench and the 60 of startup_state, each of the whole circuit with the extracted ladder, take most of the time.
+Budget notes. The amplifier draws about 39 uA against its 15 uA share and the buffer 27 uA against 25 uA, while the whole circuit stays at 115.3 uA against the 160 uA limit. The three drawn blocks take 96,048 um2, over the 0.04 mm2 target for the core, amplifier and ladder, mostly in the rsil ladder (62,346 um2). CI took 48 min 7 s against its 30 minute aim. The katslope configuration took 47 min of it (2,754 s for its rows and 69 s for its faults), layout/rules.py ran beside it (kat_core, the longest, took 19 min on the loaded machine, its latch-up search spending most of it on a Minkowski sum of the substrate ties), and the three block configurations and the tests took about a minute. Within katslope, the 31 transient runs of the op bench and the 60 of startup_state, each of the whole circuit with the extracted ladder, take most of the time.
 
 
 ## Using the repository
@@ -105,13 +105,13 @@ The leaf cells are xschem schematics in xschem/ (kat_ladder.sch is typed out by 
 |---|---|
 | `make` | netlists every cell, synthesises the decoder, runs the typical sweep and draws doc/vout_vs_temperature.png |
 | `make layout` | runs the Magic Tcl script of each drawn block (layout/kat_core.tcl, layout/kat_amp.tcl, layout/kat_ladder.tcl) and writes build/layout/CELL.gds |
-| `make test` | the CI entry: netlists, decoder and layouts from source, the project's own tests (`tclsh tests/run.tcl`), layout/rules.py on every layout at once (fails on a negative margin), the whole-circuit copies of the extracted kat_core and kat_ladder, then `signoff run` on every configuration in signoff/ |
+| `make test` | the CI entry: netlists, decoder and layouts from source, the project's own tests (`tclsh tests/run.tcl`), the whole-circuit copies of the extracted kat_core and kat_ladder, then `signoff run` on every configuration in signoff/ with layout/rules.py on every layout beside it (either failing fails the test, and a negative margin fails the rules) |
 | `make taps` | redesigns the ladder taps from two whole-circuit sweeps at typical |
 | `make resistors`, `make choice` | the resistor benches of doc/port_notes.md |
 | `make crossings` | runs each block's shortest bench at the crossings of signoff/crossings/corners.toml (slow and cold, fast and hot at 3.0 V, hbt against res), outside CI; doc/crossings.md holds what they gave |
 | `make rules` | measures latch-up rule LU.b and the wide-line spacing rules on every build/layout/*.gds with layout/rules.py, in the top cell named after the file |
 
-`make test` is the test command. A whole run took 63 min 17 s on 8 cores in the run above, and .ci/run installs what the build needs from Debian (tcl, tcllib, gnuplot-nox) and calls it. The rule script's tests need the klayout module of /opt/eda/bin/python3, which the machine image provides.
+`make test` is the test command. A whole run took 48 min 7 s on 8 cores in the run above, and .ci/run installs what the build needs from Debian (tcl, tcllib, gnuplot-nox) and calls it. The rule script's tests need the klayout module of /opt/eda/bin/python3, which the machine image provides.
 
 ## Sign-off
 

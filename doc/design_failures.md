@@ -182,9 +182,14 @@ Fix: the stability and psrr decks solve at reltol 1e-4, psrr and startup_state a
 ## Time of CI with every drawn block extracted
 
 The sweep, stability and psrr benches each ran the same power-up transient of 180 us at every corner, about 7 to 12 minutes each with the extracted blocks, before their own runs.
-Fix: benches/twopass.tcl keeps each power-up's nodesets under a key of the corner header, the cells (without comment lines), the deck and the codes, in build/powerup/. The first bench of a corner runs it, and the others wait for it and take its nodesets (powerup_cached.txt in their folder says from where). A power-up that fails leaves nothing behind. The rule script runs on the three layouts at once. The clean-clone CI run of commit e848783 took 63 min 17 s, against 63 min 44 s for that of 6c2e02f, in which three benches had stopped early; it is still over the 30 minute aim, because the 31 op runs and 60 startup_state runs of the whole circuit with the extracted ladder take most of the katslope configuration's 52 minutes.
+Fix: benches/twopass.tcl keeps each power-up's nodesets under a key of the corner header, the cells (without comment lines), the deck and the codes, in build/powerup/. The first bench of a corner runs it, and the others wait for it and take its nodesets (powerup_cached.txt in their folder says from where). A power-up that fails leaves nothing behind. The rule script runs on the three layouts at once. The clean-clone CI run of commit e848783 took 63 min 17 s, against 63 min 44 s for that of 6c2e02f, in which three benches had stopped early; it was still over the 30 minute aim, because the 31 op runs and 60 startup_state runs of the whole circuit with the extracted ladder took most of the katslope configuration's 52 minutes.
 
 ## Wire loads in the drawn blocks' LVS
 
 With the whole circuit back on the schematics, the estimated wire loads went back into kat_core, kat_amp and kat_ladder, as the specification asks of a simulated schematic. signoff's LVS then refused all three blocks: "the schematic holds ideal elements, which can't be drawn" (the cparasitic instances).
 Fix, first: `make netlists` also wrote build/lvs/CELL.spice, the xschem netlist without its cparasitic lines, for the three block configurations. Fix, last: once the whole circuit simulated the three blocks extracted again (entry above), their schematics lost the estimated wire loads, and every configuration compares the layouts with the xschem netlists themselves.
+
+## Default solver in the long transients
+
+With selft=0 back on the extracted core, the transient failures that had sent the transient decks back to ngspice's default solver (see "Default solver on the extracted ladder") were gone, and the default solver made the op and startup_state runs, and the power-up of the two-pass benches, the longest part of CI.
+Fix: the powerup, op and startup_state decks select KLU. Side by side on the extracted blocks, the op run at tt took 203 s against 281 s with the same VOUT at every code, slow startup_state sample 2 took 60 s against 71 s with the same recovery time, and the slow power-up took 2.5 min with every node at the sample times within 0.2 uV of the default solver's. The rule script runs beside the sign-off runs. The clean-clone CI run of commit 0d10725 took 48 min 7 s, against 63 min 17 s for that of e848783, with the same figures but for the slow sweep's line deviation over every code (1.312 against 1.309 mV) and largest second difference (0.105 against 0.121 mV). It is still over the 30 minute aim.
