@@ -47,11 +47,11 @@ build/layout/%.gds: layout/%.tcl
 # because .noise needs ngspice's default solver, which stalls on them.
 SIM_EXTRACTED := build/extracted/kat_core_selft.spice build/extracted/kat_ladder_grounded.spice
 
-build/extracted/kat_core_selft.spice: build/layout/kat_core.gds build/xschem/kat_core.spice scripts/no_selfheat.tcl
+build/extracted/kat_core_selft.spice: build/layout/kat_core.gds build/xschem/kat_core.spice scripts/no_selfheat.tcl scripts/rewrite.tcl
 	signoff extract signoff/kat_core.toml kat_core
 	tclsh scripts/no_selfheat.tcl build/extracted/kat_core.spice $@
 
-build/extracted/kat_ladder_grounded.spice: build/layout/kat_ladder.gds build/xschem/kat_ladder.spice scripts/ground_coupling.tcl
+build/extracted/kat_ladder_grounded.spice: build/layout/kat_ladder.gds build/xschem/kat_ladder.spice scripts/ground_coupling.tcl scripts/rewrite.tcl
 	signoff extract signoff/kat_ladder.toml kat_ladder
 	tclsh scripts/ground_coupling.tcl build/extracted/kat_ladder.spice VSS $@
 

@@ -191,7 +191,8 @@ proc twopass::powerUp {folder header netlist codes nodes} {
     variable dwell
     set stop [expr {$rampEnd + $dwell * ([llength $codes] - 1)}]
     set sources "[codeSources $codes]\n.csparam powerup_stop = [format %.9g $stop]\n[deckBody powerup]"
-    set key [cacheKey $header $netlist $sources $codes $nodes]
+    # the sample times enter the key too, since the nodesets are read at them
+    set key [cacheKey $header $netlist "$sources\n[sampleTimes $codes]" $codes $nodes]
     if {[fromCache $folder $key $codes]} { return }
 
     variable grid

@@ -6,6 +6,8 @@
 # needs, spends minutes on each step of the whole circuit once the ladder's
 # 18,000 coupling capacitors are in its matrix.
 
+source [file join [file dirname [file normalize [info script]]] rewrite.tcl]
+
 proc groundCoupling {text ground} {
     set lines {}
     set moved 0
@@ -34,16 +36,8 @@ proc groundCoupling {text ground} {
 proc main {arguments} {
     if {[llength $arguments] != 3} { error "usage: ground_coupling.tcl IN.spice GROUND OUT.spice" }
     lassign $arguments inPath ground outPath
-    if {![file isfile $inPath]} { error "$inPath: no such file" }
-    set channel [open $inPath]
-    set text [read $channel]
-    close $channel
-
-    lassign [groundCoupling $text $ground] out moved
-    set out [regsub {^\* ([^\n]*)} $out "* \\1, with coupling moved to $ground by scripts/ground_coupling.tcl"]
-    set channel [open $outPath w]
-    puts -nonewline $channel $out
-    close $channel
+    lassign [groundCoupling [readNetlist $inPath] $ground] out moved
+    writeRewritten $outPath $out "with coupling moved to $ground by scripts/ground_coupling.tcl"
     puts "$outPath: $moved coupling capacitors moved to $ground"
 }
 

@@ -7,6 +7,8 @@
 # the first Newton step of the whole circuit read NaN from the card's
 # temperature limit. Each unit dissipates under 1 uW, under 10 mK.
 
+source [file join [file dirname [file normalize [info script]]] rewrite.tcl]
+
 proc noSelfHeat {text} {
     set lines {}
     set changed 0
@@ -28,16 +30,8 @@ proc noSelfHeat {text} {
 proc main {arguments} {
     if {[llength $arguments] != 2} { error "usage: no_selfheat.tcl IN.spice OUT.spice" }
     lassign $arguments inPath outPath
-    if {![file isfile $inPath]} { error "$inPath: no such file" }
-    set channel [open $inPath]
-    set text [read $channel]
-    close $channel
-
-    lassign [noSelfHeat $text] out changed
-    set out [regsub {^\* ([^\n]*)} $out "* \\1, with selft=0 on each npn13G2 by scripts/no_selfheat.tcl"]
-    set channel [open $outPath w]
-    puts -nonewline $channel $out
-    close $channel
+    lassign [noSelfHeat [readNetlist $inPath]] out changed
+    writeRewritten $outPath $out "with selft=0 on each npn13G2 by scripts/no_selfheat.tcl"
     puts "$outPath: selft=0 on $changed npn13G2 instances"
 }
 
