@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of katslope was read against the specification before any circuit was drawn, by reviewers who had no part in it, and the plan was then changed. A second reading of the plan added one case on how the mismatch rows are judged, and a reading of the whole circuit at every corner added rows 12 to 15. The table keeps each failing case, the fix, and the test or run that covers it, with its result where it has run. A figure comes from the clean-clone CI run of ``make test`` on commit 0d10725 unless it says otherwise, in which every whole-circuit bench simulated kat_core, kat_amp and kat_ladder from their extracted layouts (capacitance only) and the other blocks from their schematics; the others come from ``signoff sim signoff/katslope.toml BENCH --corner CORNER`` or from the make target named, on the schematics of every block.
+The plan of katslope was read against the specification before any circuit was drawn, by reviewers who had no part in it, and the plan was then changed. A second reading of the plan added one case on how the mismatch rows are judged, and a reading of the whole circuit at every corner added rows 12 to 15. The table keeps each failing case, the fix, and the test or run that covers it, with its result where it has run. A figure comes from the clean-clone CI run of ``make test`` on commit f7bce94 unless it says otherwise, in which every whole-circuit bench simulated kat_core, kat_amp and kat_ladder from their extracted layouts (capacitance only) and the other blocks from their schematics; the others come from ``signoff sim signoff/katslope.toml BENCH --corner CORNER`` or from the make target named, on the schematics of every block.
 
 .. list-table::
    :header-rows: 1

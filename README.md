@@ -41,7 +41,7 @@ Every resistor is a whole number of one rsil unit, so only ratios of identical u
 
 ## Results
 
-kat_core, kat_amp and kat_ladder are drawn in Magic Tcl (layout/), and each is clean in the kit's KLayout DRC deck and matches its schematic in netgen LVS under its own signoff configuration. Every whole-circuit bench simulates these three blocks from their extracted layouts (capacitance only) and the start-up circuit, buffer, level shifters and decoder from their schematics. The figures below are from the clean-clone run of `.ci/run` (`make test`) on commit 0d10725, with an empty HOME on 8 cores, which took 48 min 7 s and ended in SIGNOFF OPEN for katslope and SIGNOFF PASS for the three block configurations. The run before it, on commit e848783 without KLU in the power-up, op and startup_state decks, also ended in SIGNOFF OPEN (63 min 17 s), and its figures differ from these only in the slow sweep (line deviation over every code 1.309 mV, largest second difference 0.121 mV). signoff's own table says "on the schematic" for every whole-circuit row, because four blocks have no layout; "extracted" below means kat_core, kat_amp and kat_ladder extracted and the rest schematic. No log of a judged whole-circuit run in it holds "Transient op started".
+kat_core, kat_amp and kat_ladder are drawn in Magic Tcl (layout/), and each is clean in the kit's KLayout DRC deck and matches its schematic in netgen LVS under its own signoff configuration. Every whole-circuit bench simulates these three blocks from their extracted layouts (capacitance only) and the start-up circuit, buffer, level shifters and decoder from their schematics. The figures below are from the clean-clone run of `.ci/run` (`make test`) on commit f7bce94, with an empty HOME on 8 cores, which took 46 min 7 s and ended in SIGNOFF OPEN for katslope and SIGNOFF PASS for the three block configurations. The run of commit 0d10725 before it (48 min 7 s) gave the same figures. The run of commit e848783 without KLU in the power-up, op and startup_state decks, also ended in SIGNOFF OPEN (63 min 17 s), and its figures differ from these only in the slow sweep (line deviation over every code 1.309 mV, largest second difference 0.121 mV). signoff's own table says "on the schematic" for every whole-circuit row, because four blocks have no layout; "extracted" below means kat_core, kat_amp and kat_ladder extracted and the rest schematic. No log of a judged whole-circuit run in it holds "Transient op started".
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -94,7 +94,7 @@ The sweep, stability, psrr and noise benches run in two passes (benches/twopass.
 
 For the whole circuit, make writes two copies of signoff's extraction: kat_core with selft=0 on its npn13G2 units, as in its schematic (scripts/no_selfheat.tcl), and kat_ladder with its coupling capacitors moved to ground (scripts/ground_coupling.tcl). doc/port_notes.md says why.
 
-Budget notes. The amplifier draws about 39 uA against its 15 uA share and the buffer 27 uA against 25 uA, while the whole circuit stays at 115.3 uA against the 160 uA limit. The three drawn blocks take 96,048 um2, over the 0.04 mm2 target for the core, amplifier and ladder, mostly in the rsil ladder (62,346 um2). CI took 48 min 7 s against its 30 minute aim. The katslope configuration took 47 min of it (2,754 s for its rows and 69 s for its faults), layout/rules.py ran beside it (kat_core, the longest, took 19 min on the loaded machine, its latch-up search spending most of it on a Minkowski sum of the substrate ties), and the three block configurations and the tests took about a minute. Within katslope, the 31 transient runs of the op bench and the 60 of startup_state, each of the whole circuit with the extracted ladder, take most of the time.
+Budget notes. The amplifier draws about 39 uA against its 15 uA share and the buffer 27 uA against 25 uA, while the whole circuit stays at 115.3 uA against the 160 uA limit. The three drawn blocks take 96,048 um2, over the 0.04 mm2 target for the core, amplifier and ladder, mostly in the rsil ladder (62,346 um2). CI took 46 min 7 s against its 30 minute aim. The katslope configuration took 45 min of it (2,636 s for its rows and 74 s for its faults), layout/rules.py ran beside it (kat_core, the longest, took 18 min on the loaded machine, its latch-up search spending most of it on a Minkowski sum of the substrate ties), and the three block configurations and the tests took about a minute. Within katslope, the 31 transient runs of the op bench and the 60 of startup_state, each of the whole circuit with the extracted ladder, take most of the time.
 
 
 ## Using the repository
@@ -111,7 +111,7 @@ The leaf cells are xschem schematics in xschem/ (kat_ladder.sch is typed out by 
 | `make crossings` | runs each block's shortest bench at the crossings of signoff/crossings/corners.toml (slow and cold, fast and hot at 3.0 V, hbt against res), outside CI; doc/crossings.md holds what they gave |
 | `make rules` | measures latch-up rule LU.b and the wide-line spacing rules on every build/layout/*.gds with layout/rules.py, in the top cell named after the file |
 
-`make test` is the test command. A whole run took 48 min 7 s on 8 cores in the run above, and .ci/run installs what the build needs from Debian (tcl, tcllib, gnuplot-nox) and calls it. The rule script's tests need the klayout module of /opt/eda/bin/python3, which the machine image provides.
+`make test` is the test command. A whole run took 46 min 7 s on 8 cores in the run above, and .ci/run installs what the build needs from Debian (tcl, tcllib, gnuplot-nox) and calls it. The rule script's tests need the klayout module of /opt/eda/bin/python3, which the machine image provides.
 
 ## Sign-off
 

@@ -192,4 +192,4 @@ Fix, first: `make netlists` also wrote build/lvs/CELL.spice, the xschem netlist 
 ## Default solver in the long transients
 
 With selft=0 back on the extracted core, the transient failures that had sent the transient decks back to ngspice's default solver (see "Default solver on the extracted ladder") were gone, and the default solver made the op and startup_state runs, and the power-up of the two-pass benches, the longest part of CI.
-Fix: the powerup, op and startup_state decks select KLU. Side by side on the extracted blocks, the op run at tt took 203 s against 281 s with the same VOUT at every code, slow startup_state sample 2 took 60 s against 71 s with the same recovery time, and the slow power-up took 2.5 min with every node at the sample times within 0.2 uV of the default solver's. The rule script runs beside the sign-off runs. The clean-clone CI run of commit 0d10725 took 48 min 7 s, against 63 min 17 s for that of e848783, with the same figures but for the slow sweep's line deviation over every code (1.312 against 1.309 mV) and largest second difference (0.105 against 0.121 mV). It is still over the 30 minute aim.
+Fix: the powerup, op and startup_state decks select KLU. Side by side on the extracted blocks, the op run at tt took 203 s against 281 s with the same VOUT at every code, slow startup_state sample 2 took 60 s against 71 s with the same recovery time, and the slow power-up took 2.5 min with every node at the sample times within 0.2 uV of the default solver's. The rule script runs beside the sign-off runs. The clean-clone CI run of commit 0d10725 took 48 min 7 s, against 63 min 17 s for that of e848783, with the same figures but for the slow sweep's line deviation over every code (1.312 against 1.309 mV) and largest second difference (0.105 against 0.121 mV). It is still over the 30 minute aim; the run of f7bce94, with the same figures, took 46 min 7 s.
