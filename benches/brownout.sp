@@ -25,10 +25,12 @@ Rload vout 0 50k
 
 * With the default trtol of 7 the slow corner at -40 C stopped on a timestep
 * too small in Q1 a few us into the ramp; a tighter truncation limit runs it.
-.options method=gear reltol=1e-4 trtol=1
+.options klu method=gear reltol=1e-3 trtol=1
 .control
 save v(vout) v(xdut.xloops.va) v(xdut.xloops.xref.xcore.e2) v(xdut.xloops.vb)
-tran 100n 120u uic
+* Steps of up to 1 us, and 30 us after VDDA is back: the post script reads a
+* recovery of up to 24 us with 6 us of record after it.
+tran 100n 100u 0 1u uic
 let loop_error = v(xdut.xloops.va) - v(xdut.xloops.vb)
 let dvbe = v(xdut.xloops.va) - v(xdut.xloops.xref.xcore.e2)
 wrdata brownout.txt v(vout) dvbe loop_error

@@ -33,7 +33,8 @@ Rload out 0 50k
 .options method=gear reltol=1e-4
 .control
 save v(inp) v(out) v(va) v(xref.xcore.e2) v(vb)
-tran 100n 280u uic
+* each reading ends a 20 us hold, so steps of up to 1 us serve
+tran 100n 280u 0 1u uic
 let loop_error = v(va) - v(vb)
 let dvbe = v(va) - v(xref.xcore.e2)
 echo "input output dvbe loop_error" > buffer.txt

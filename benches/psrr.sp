@@ -31,9 +31,9 @@ Rload vout 0 50k
 * kat_core, kat_amp and kat_ladder extracted, code 12 at tt failed every
 * method at the default reltol of 1e-3; at 1e-4 (as in the sweep) codes 0 at
 * tt and 15 at fast still failed, and with rshunt as in the stability deck
-* all four converged by gmin stepping. keepopinfo keeps the operating point
-* for the core check.
-.option klu rshunt=1e12 reltol=1e-4 keepopinfo
+* all four converged by gmin stepping, whose steps itl2 limits (see the sweep
+* deck). keepopinfo keeps the operating point for the core check.
+.option klu rshunt=1e12 reltol=1e-4 itl2=20 gminfactor=100 keepopinfo
 .csparam code = {code}
 
 .control

@@ -45,10 +45,15 @@ Ibuffer_inject 0 buffer_node dc 0 ac 0
 * every node) let gmin stepping reach code 13 at fast with rsil units, where
 * every method failed without it. With kat_core, kat_amp and kat_ladder
 * extracted, code 5 at tt failed every method at the default reltol of 1e-3
-* and converged by gmin stepping at 1e-4, as in the sweep. keepopinfo keeps
-* each operating point for the core check.
-.option klu rshunt=1e12 reltol=1e-4 keepopinfo
+* and converged by gmin stepping at 1e-4, as in the sweep. At tt direct
+* Newton does not converge from the nodesets, so the points come from
+* dynamic gmin stepping, whose steps itl2 limits; see the sweep deck for
+* itl2 and gminfactor. keepopinfo keeps each operating point for the core check.
+.option klu rshunt=1e12 reltol=1e-4 itl2=20 gminfactor=100 keepopinfo
 .csparam code = {code}
+* IBB, and so the buffer's bias, is largest at code 0 and smallest at code
+* 15, and code 15 takes VOUT furthest from 1.00 V at -40 and 125 C.
+.csparam load_grid = {code < 0.5 || code > 14.5}
 
 .control
 save v(core_x) v(core_node) i(vcore_x) i(vcore_y) v(buffer_x) v(buffer_node) i(vbuffer_x) i(vbuffer_y) v(xdut.va) v(xdut.xref.xcore.e2) v(xdut.vb)
@@ -73,6 +78,41 @@ foreach loop core buffer
   let dvbe = v(xdut.va) - v(xdut.xref.xcore.e2)
   let loop_error = v(xdut.va) - v(xdut.vb)
   echo "$&code $&dvbe $&loop_error" >> stability_core{$&code}.txt
+end
+
+* LOAD GRID
+* The buffer loop once more at the four ends of its load range, open and
+* 25 kOhm with 0 and 20 pF. 1e15 Ohm stands for the open load.
+if $&load_grid
+  echo "load rload cload" > stability_loads{$&code}.txt
+  set load = 0
+  foreach rload 1e15 25e3
+    foreach cload 0 20e-12
+      alter Rload = $rload
+      alter Cload = $cload
+      echo "$load $rload $cload" >> stability_loads{$&code}.txt
+
+      alter vbuffer_inject acmag = 1
+      ac dec 20 10 100meg
+      wrdata stability_load{$load}_voltage{$&code}.txt v(buffer_x) v(buffer_node)
+      alter vbuffer_inject acmag = 0
+      setplot previous
+      let dvbe = v(xdut.va) - v(xdut.xref.xcore.e2)
+      let loop_error = v(xdut.va) - v(xdut.vb)
+      echo "$&code $&dvbe $&loop_error" >> stability_core{$&code}.txt
+
+      alter ibuffer_inject acmag = 1
+      ac dec 20 10 100meg
+      wrdata stability_load{$load}_current{$&code}.txt i(vbuffer_x) i(vbuffer_y)
+      alter ibuffer_inject acmag = 0
+      setplot previous
+      let dvbe = v(xdut.va) - v(xdut.xref.xcore.e2)
+      let loop_error = v(xdut.va) - v(xdut.vb)
+      echo "$&code $&dvbe $&loop_error" >> stability_core{$&code}.txt
+      let next = $load + 1
+      set load = "$&next"
+    end
+  end
 end
 .endc
 .end

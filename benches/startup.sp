@@ -28,7 +28,7 @@ Rload vout 0 50k
 
 * With the default trtol of 7 the slow corner at -40 C stopped on a timestep
 * too small in Q1 a few us into the ramp; a tighter truncation limit runs it.
-.options method=gear reltol=1e-4 trtol=1
+.options klu method=gear reltol=1e-3 trtol=1
 .control
 foreach code 0 15
   alterparam code = $code
@@ -36,8 +36,9 @@ foreach code 0 15
   * reset clears the save list, so the list follows it
   reset
   save v(vout) v(xdut.xloops.va) v(xdut.xloops.xref.xcore.e2) v(xdut.xloops.vb)
-  * 100 ns steps run 2.5 times faster than 20 ns and move settle_us by under 0.01 us
-  tran 100n 50u uic
+  * Steps of up to 1 us, and 30 us after the ramp: the post script reads a
+  * settling time of up to 24 us with 6 us of record after it.
+  tran 100n 40u 0 1u uic
   let loop_error = v(xdut.xloops.va) - v(xdut.xloops.vb)
   let dvbe = v(xdut.xloops.va) - v(xdut.xloops.xref.xcore.e2)
   wrdata startup_code{$code}.txt v(vout) dvbe loop_error

@@ -31,10 +31,17 @@ Rload vout 0 50k
 * rshunt ties every node to ground through 1 TOhm (under 1 pA at VA), which
 * defines the idle ends of the R1 strings below the active tap. reltol 1e-4
 * keeps the 0.2 mV steps of the default out of the line fit; at 1e-5 some
-* points above 100 C failed every method at slow, also with itl2 at 200.
-* optran switches off ngspice's transient fallback, so a point that Newton,
-* gmin or source stepping cannot reach ends the run.
-.option klu rshunt=1e12 reltol=1e-4 itl2=200
+* points above 100 C failed every method at slow. optran switches off
+* ngspice's transient fallback, so a point that Newton, gmin or source
+* stepping cannot reach ends the run.
+* With the drawn blocks extracted, direct Newton from the nodesets failed at
+* tt (code 8, also with 1000 iterations and from nodesets of a converged
+* point), so each leg's first point is found by dynamic gmin stepping, whose
+* steps itl2 also limits. At itl2=20 a failed gmin step costs 20 iterations
+* instead of 200, and with gmin divided by up to 100 a step that point took
+* 517 iterations against 1411; the temperature steps that follow take about
+* 3 each.
+.option klu rshunt=1e12 reltol=1e-4 itl2=20 gminfactor=100
 .csparam code = {code}
 * the 5 C grid point nearest the corner temperature, where the power-up ran
 .csparam sweep_start = {5*floor(corner_temperature/5+0.5)}
@@ -43,20 +50,22 @@ Rload vout 0 50k
 set strict_errorhandling
 optran 1 1 1 0 1u 0
 * Each leg solves its first point from the nodesets and follows the running
-* core to one end by continuation. A leg that starts at its end holds one point.
-* Steps of 2.5 C, of which the post script keeps the 5 C grid, because some
-* 5 C steps above 100 C at slow failed every method.
+* core to one end by continuation. A corner at an end of the range runs one
+* leg only. Steps of 2.5 C, of which the post script keeps the 5 C grid,
+* because some 5 C steps above 100 C at slow failed every method.
 foreach stop 125 -40
-  let step = 2.5
-  if $stop < 0
-    let step = -2.5
+  if $&sweep_start <> $stop
+    let step = 2.5
+    if $stop < 0
+      let step = -2.5
+    end
+    save v(vout) v(xdut.va) v(xdut.vb) v(xdut.xref.xcore.e2)
+    dc temp $&sweep_start $stop $&step
+    let loop_error = v(xdut.va) - v(xdut.vb)
+    let dvbe = v(xdut.va) - v(xdut.xref.xcore.e2)
+    wrdata sweep_to{$stop}_code{$&code}.txt v(vout) v(xdut.va) dvbe loop_error
+    destroy all
   end
-  save v(vout) v(xdut.va) v(xdut.vb) v(xdut.xref.xcore.e2)
-  dc temp $&sweep_start $stop $&step
-  let loop_error = v(xdut.va) - v(xdut.vb)
-  let dvbe = v(xdut.va) - v(xdut.xref.xcore.e2)
-  wrdata sweep_to{$stop}_code{$&code}.txt v(vout) v(xdut.va) dvbe loop_error
-  destroy all
 end
 .endc
 .end

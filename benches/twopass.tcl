@@ -18,7 +18,6 @@ namespace eval twopass {
     variable edge 2e-9           ;# s, code pin edges
     variable guard 1e-6          ;# s, a sample is taken this long before a code edge
     variable grid 1e-6           ;# s, output step of the power-up (tran with interp)
-    variable pollMs 2000         ;# between looks at a power-up that another bench runs
     variable failurePattern {Transient op started|simulation\(s\) aborted|^\s*Error\M|Timestep too small|no such vector|[Uu]nknown subckt}
 }
 
@@ -189,100 +188,14 @@ proc twopass::keep {time times tolerance} {
 proc twopass::powerUp {folder header netlist codes nodes} {
     variable rampEnd
     variable dwell
+    variable grid
     set stop [expr {$rampEnd + $dwell * ([llength $codes] - 1)}]
     set sources "[codeSources $codes]\n.csparam powerup_stop = [format %.9g $stop]\n[deckBody powerup]"
-    # the sample times enter the key too, since the nodesets are read at them
-    set key [cacheKey $header $netlist "$sources\n[sampleTimes $codes]" $codes $nodes]
-    if {[fromCache $folder $key $codes]} { return }
-
-    variable grid
-    try {
-        set deck "katslope power-up for nodesets\n.include $header\n.include $netlist\n$sources"
-        writeText [file join $folder powerup.sp] $deck
-        runSpice $folder powerup.sp
-        lassign [readRaw [file join $folder powerup.raw] [sampleTimes $codes] [expr {1e-3 * $grid}]] names points
-        writeNodesets $folder $names $points $codes $nodes
-    } on error {message options} {
-        releaseCache $key
-        return -options $options $message
-    }
-    toCache $folder $key $codes
-}
-
-# POWER-UP CACHE
-# The sweep, stability and psrr benches of one corner run the same power-up
-# (same corner header, cells, codes and deck), which is the longest part of
-# each. The first to start runs it and leaves its nodesets under a key of
-# that content; the others wait for it and take them. A power-up that fails
-# leaves nothing, so the next run of that content runs it again itself.
-
-proc twopass::cacheRoot {} {
-    variable root
-    if {[info exists ::env(KATSLOPE_POWERUP_CACHE)] && $::env(KATSLOPE_POWERUP_CACHE) ne ""} {
-        return $::env(KATSLOPE_POWERUP_CACHE)
-    }
-    return [file join $root build powerup]
-}
-
-# Comment lines are left out, since signoff names the bench in one of them.
-proc twopass::cacheKey {header netlist sources codes nodes} {
-    package require md5
-    set text ""
-    foreach path [list $header $netlist] {
-        foreach line [split [readText $path] \n] {
-            if {![string match {\**} [string trimleft $line]]} { append text $line \n }
-        }
-    }
-    append text $sources \n $codes \n $nodes
-    return [string tolower [md5::md5 -hex $text]]
-}
-
-# Waits while another live process holds the key, then takes its nodesets.
-# Returns 0, holding the key, when this run must make them itself.
-proc twopass::fromCache {folder key codes} {
-    variable pollMs
-    set entry [file join [cacheRoot] $key]
-    file mkdir [cacheRoot]
-    while {1} {
-        if {[file isfile [file join $entry done]]} {
-            foreach code $codes {
-                file copy -force [file join $entry nodeset_code$code.spice] $folder
-            }
-            writeText [file join $folder powerup_cached.txt] "power-up [readText [file join $entry done]]"
-            return 1
-        }
-        if {![catch {open $entry.lock {WRONLY CREAT EXCL}} channel]} {
-            puts $channel [pid]
-            close $channel
-            if {[file isfile [file join $entry done]]} {
-                file delete $entry.lock
-                continue
-            }
-            return 0
-        }
-        set holder ""
-        catch {set holder [string trim [readText $entry.lock]]}
-        if {[string is integer -strict $holder] && ![file exists /proc/$holder]} {
-            file delete $entry.lock
-            continue
-        }
-        after $pollMs
-    }
-}
-
-proc twopass::toCache {folder key codes} {
-    set entry [file join [cacheRoot] $key]
-    file mkdir $entry
-    foreach code $codes {
-        file copy -force [file join $folder nodeset_code$code.spice] $entry
-    }
-    writeText [file join $entry done] "run in $folder\n"
-    file delete $entry.lock
-}
-
-# A power-up that fails frees its key for the next run.
-proc twopass::releaseCache {key} {
-    file delete [file join [cacheRoot] $key.lock]
+    set deck "katslope power-up for nodesets\n.include $header\n.include $netlist\n$sources"
+    writeText [file join $folder powerup.sp] $deck
+    runSpice $folder powerup.sp
+    lassign [readRaw [file join $folder powerup.raw] [sampleTimes $codes] [expr {1e-3 * $grid}]] names points
+    writeNodesets $folder $names $points $codes $nodes
 }
 
 proc twopass::writeNodesets {folder names points codes nodes} {

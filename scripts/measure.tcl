@@ -417,6 +417,22 @@ proc measure::largestKink {x y} {
     return $largest
 }
 
+# One leg that covers the whole range on its own, returned with its scale
+# rising whichever way it was swept.
+proc measure::risingSweep {sweep} {
+    if {[llength $sweep] < 2} { error "the sweep holds [llength $sweep] vectors" }
+    set length [llength [lindex $sweep 0]]
+    foreach vector $sweep {
+        if {[llength $vector] != $length} { error "sweep vectors of unequal length" }
+    }
+    checkList [lindex $sweep 0] "sweep scale" 2
+    if {[lindex $sweep 0 1] < [lindex $sweep 0 0]} {
+        set sweep [lmap vector $sweep {lreverse $vector}]
+    }
+    checkIncreasing [lindex $sweep 0] "sweep scale"
+    return $sweep
+}
+
 # Two sweeps of {scale vector ...} that leave one start point in opposite directions, as
 # one sweep with a rising scale. Both solved the start point on their own, so their first
 # vectors must agree there within tolerance, or the circuit sat in two states.
@@ -638,6 +654,30 @@ proc measure::loopGain {vx vy ix iy} {
         incr index
     }
     return $gains
+}
+
+# A load of the buffer's grid as a figure name: 1e12 Ohm or more is open,
+# other resistors in kOhm and capacitors in pF, both whole numbers.
+proc measure::loadName {resistance capacitance} {
+    checkNumber $resistance resistance
+    checkNumber $capacitance capacitance
+    if {$resistance <= 0.0 || $capacitance < 0.0} {
+        error "load $resistance Ohm, $capacitance F is not a passive load"
+    }
+    set picofarads [expr {$capacitance * 1e12}]
+    if {abs($picofarads - round($picofarads)) > 1e-6} {
+        error "capacitance $capacitance F is not a whole number of pF"
+    }
+    if {$resistance >= 1e12} {
+        set resistor open
+    } else {
+        set kilohms [expr {$resistance / 1e3}]
+        if {abs($kilohms - round($kilohms)) > 1e-6} {
+            error "resistance $resistance Ohm is not a whole number of kOhm"
+        }
+        set resistor [expr {round($kilohms)}]k
+    }
+    return ${resistor}_[expr {round($picofarads)}]p
 }
 
 # The voltage run writes v(x) v(y) and the current run i(x) i(y), both

@@ -490,6 +490,19 @@ proc poleGains {frequencies gain poles} {
     }
 }
 
+test loadName-1 {open, kilohm and picofarad loads} -body {
+    list [measure::loadName 1e15 0] [measure::loadName 50e3 10e-12] [measure::loadName 25e3 2e-11] \
+         [measure::loadName 1e12 20e-12]
+} -result {open_0p 50k_10p 25k_20p open_20p}
+
+test loadName-2 {a load in other units than the grid's fails} -body {
+    measure::loadName 50e3 10.5e-12
+} -returnCodes error -match glob -result {*whole number of pF}
+
+test loadName-3 {a garbled or negative value fails} -body {
+    list [catch {measure::loadName 50k 1e-11}] [catch {measure::loadName -50e3 1e-11}] [catch {measure::loadName 50e3 -1e-11}]
+} -result {1 1 1}
+
 test loopGain-1 {one point recovers T} -body {
     set gains [measure::loopGain {*}[injection {{3.0 -4.0}} 0.25]]
     complexNear [lindex $gains 0] {3.0 -4.0} 1e-12
@@ -740,6 +753,23 @@ test figure-2 {NaN figure fails} -body {
 } -returnCodes error -match glob -result {pm_core_deg: 'NaN' is not a finite number}
 
 # JOINED SWEEPS
+
+test risingSweep-1 {a leg swept down from 125 C comes back rising, its vectors with it} -body {
+    measure::risingSweep {{125 120 115} {1.20 1.19 1.17} {0.5 0.6 0.7}}
+} -result {{115 120 125} {1.17 1.19 1.20} {0.7 0.6 0.5}}
+
+test risingSweep-2 {a rising leg is left as it is} -body {
+    measure::risingSweep {{-40 -35 -30} {0.92 0.93 0.95}}
+} -result {{-40 -35 -30} {0.92 0.93 0.95}}
+
+test risingSweep-3 {a scale that turns back fails} -body {
+    measure::risingSweep {{-40 -35 -37.5} {0.92 0.93 0.95}}
+} -returnCodes error -match glob -result {*sweep scale*}
+
+test risingSweep-4 {vectors of unequal length or a garbled value fail} -body {
+    list [catch {measure::risingSweep {{-40 -35 -30} {0.92 0.93}}}] [catch {measure::risingSweep {{-40 x -30} {0.92 0.93 0.95}}}] \
+         [catch {measure::risingSweep {{-40 -35 -30}}}]
+} -result {1 1 1}
 
 test joinSweeps-1 {a rising and a falling leg from 25 C join into one rising sweep} -body {
     measure::joinSweeps {{25 30 35} {1.00 1.01 1.02}} {{25 20 15} {1.00 0.99 0.98}} 1e-6

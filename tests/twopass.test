@@ -103,79 +103,17 @@ test runs-2 {a deck that ngspice refuses fails the run, whatever its neighbour d
     twopass::runSpices $folder {one.sp two.sp} 2
 } -returnCodes error -match glob -result {twopass: two.sp: *}
 
-# POWER-UP CACHE
+# POWER-UP
 
-proc cacheFiles {name header cells} {
-    set folder [makeDirectory $name]
-    set headerPath [file join $folder header.spice]
-    set cellsPath [file join $folder cells.spice]
-    twopass::writeText $headerPath $header
-    twopass::writeText $cellsPath $cells
-    list $folder $headerPath $cellsPath
-}
-
-test cache-1 {the key leaves out comment lines but follows the corner, the cells and the codes} -body {
-    lassign [cacheFiles key_a "* slow\n.temp -40\n" "* The cells of bench sweep\nR1 a 0 1k\n"] - h1 c1
-    lassign [cacheFiles key_b "* slow\n.temp -40\n" "* The cells of bench psrr\nR1 a 0 1k\n"] - h2 c2
-    lassign [cacheFiles key_c "* slow\n.temp 125\n" "* The cells of bench sweep\nR1 a 0 1k\n"] - h3 c3
-    lassign [cacheFiles key_d "* slow\n.temp -40\n" "* The cells of bench sweep\nR1 a 0 2k\n"] - h4 c4
-    set same [twopass::cacheKey $h1 $c1 deck {0 1} xdut.va]
-    list [expr {$same eq [twopass::cacheKey $h2 $c2 deck {0 1} xdut.va]}] \
-         [expr {$same eq [twopass::cacheKey $h3 $c3 deck {0 1} xdut.va]}] \
-         [expr {$same eq [twopass::cacheKey $h4 $c4 deck {0 1} xdut.va]}] \
-         [expr {$same eq [twopass::cacheKey $h1 $c1 deck {0 2} xdut.va]}] \
-         [expr {$same eq [twopass::cacheKey $h1 $c1 other {0 1} xdut.va]}]
-} -result {1 0 0 0 0}
-
-test cache-2 {the first run holds the key, and a later run takes the nodesets it left} -setup {
-    set ::env(KATSLOPE_POWERUP_CACHE) [makeDirectory cache_two]
-    set first [makeDirectory cache_two_first]
-    set second [makeDirectory cache_two_second]
-    twopass::writeText [file join $first nodeset_code3.spice] ".nodeset v(xdut.va) = 0.7\n"
-} -body {
-    set claimed [twopass::fromCache $first k2 {3}]
-    set holder [string trim [twopass::readText [file join $::env(KATSLOPE_POWERUP_CACHE) k2.lock]]]
-    twopass::toCache $first k2 {3}
-    set taken [twopass::fromCache $second k2 {3}]
-    list $claimed [expr {$holder == [pid]}] [file exists [file join $::env(KATSLOPE_POWERUP_CACHE) k2.lock]] \
-         $taken [twopass::readText [file join $second nodeset_code3.spice]]
-} -cleanup {
-    unset ::env(KATSLOPE_POWERUP_CACHE)
-} -result [list 0 1 0 1 ".nodeset v(xdut.va) = 0.7\n"]
-
-test cache-3 {a key held by a process that is gone is taken over} -setup {
-    set ::env(KATSLOPE_POWERUP_CACHE) [makeDirectory cache_stale]
-    set gone [exec sh -c {echo $$}]
-    twopass::writeText [file join $::env(KATSLOPE_POWERUP_CACHE) k3.lock] "$gone\n"
-} -body {
-    list [twopass::fromCache [makeDirectory cache_stale_run] k3 {0}] \
-         [string trim [twopass::readText [file join $::env(KATSLOPE_POWERUP_CACHE) k3.lock]]]
-} -cleanup {
-    unset ::env(KATSLOPE_POWERUP_CACHE)
-} -result [list 0 [pid]]
-
-test cache-4 {a run waits while a live process holds the key, then takes what it left} -setup {
-    set cache [makeDirectory cache_wait]
-    set ::env(KATSLOPE_POWERUP_CACHE) $cache
-    set twopass::pollMs 50
-    set holder [exec sh -c "sleep 0.5; mkdir -p '$cache/k4'; echo '.nodeset v(x) = 1' > '$cache/k4/nodeset_code0.spice'; echo 'run in elsewhere' > '$cache/k4/done'; rm -f '$cache/k4.lock'" &]
-    twopass::writeText [file join $cache k4.lock] "$holder\n"
-} -body {
-    set folder [makeDirectory cache_wait_run]
-    list [twopass::fromCache $folder k4 {0}] [string trim [twopass::readText [file join $folder nodeset_code0.spice]]]
-} -cleanup {
-    set twopass::pollMs 2000
-    unset ::env(KATSLOPE_POWERUP_CACHE)
-} -result {1 {.nodeset v(x) = 1}}
-
-test cache-5 {a power-up that fails frees its key and leaves no nodesets} -setup {
-    set ::env(KATSLOPE_POWERUP_CACHE) [makeDirectory cache_fail]
-    lassign [cacheFiles cache_fail_run "* tt\n.temp 27\n" "* cells\nXnone a b no_such_cell\n"] folder header cells
+test powerup-1 {a power-up that ngspice refuses fails and leaves no nodesets} -setup {
+    set folder [makeDirectory powerup_fail]
+    set header [file join $folder header.spice]
+    set cells [file join $folder cells.spice]
+    twopass::writeText $header "* tt\n.temp 27\n"
+    twopass::writeText $cells "* cells\nXnone a b no_such_cell\n"
 } -body {
     set status [catch {twopass::powerUp $folder $header $cells {0} {xdut.va}} message]
-    list $status [glob -nocomplain -tails -directory $::env(KATSLOPE_POWERUP_CACHE) *]
-} -cleanup {
-    unset ::env(KATSLOPE_POWERUP_CACHE)
+    list $status [glob -nocomplain -tails -directory $folder nodeset_*]
 } -result {1 {}}
 
 cleanupTests

@@ -2,17 +2,26 @@ source [file join [file dirname [info script]] common.tcl]
 
 # JOIN THE LEGS
 # Each code was swept in 2.5 C steps from the grid point nearest the corner
-# temperature up to 125 C and down to -40 C. The joined sweep, on the 5 C grid
-# of the figures, is written as sweep_codeN.txt in wrdata's columns, for the tap
-# design and the plot.
+# temperature up to 125 C and down to -40 C, in one leg where that point is
+# an end of the range. The joined sweep, on the 5 C grid of the figures, is
+# written as sweep_codeN.txt in wrdata's columns, for the tap design and the
+# plot.
 set types {real real real real}
+set start [expr {5 * floor([cornerTemperature] / 5.0 + 0.5)}]
 set temperatures {}
 set voutByCode {}
 for {set code 0} {$code < 16} {incr code} {
-    set up [measure::readVectors [runFile sweep_to125_code$code.txt] $types]
-    set down [measure::readVectors [runFile sweep_to-40_code$code.txt] $types]
+    if {$start == 125} {
+        set sweep [measure::risingSweep [measure::readVectors [runFile sweep_to-40_code$code.txt] $types]]
+    } elseif {$start == -40} {
+        set sweep [measure::risingSweep [measure::readVectors [runFile sweep_to125_code$code.txt] $types]]
+    } else {
+        set up [measure::readVectors [runFile sweep_to125_code$code.txt] $types]
+        set down [measure::readVectors [runFile sweep_to-40_code$code.txt] $types]
+        set sweep [measure::joinSweeps $up $down 1e-4]
+    }
     set points {}
-    foreach point [measure::transpose [measure::joinSweeps $up $down 1e-4]] {
+    foreach point [measure::transpose $sweep] {
         set steps [expr {([lindex $point 0] + 40.0) / 5.0}]
         if {abs($steps - round($steps)) < 1e-6} { lappend points $point }
     }
