@@ -30,7 +30,7 @@ Xbuffer vdda 0 inp out out ibb kat_buffer
 Cload out 0 10p
 Rload out 0 50k
 
-.options method=gear reltol=1e-4
+.options klu method=gear reltol=1e-4
 .control
 save v(inp) v(out) v(va) v(xref.xcore.e2) v(vb)
 * each reading ends a 20 us hold, so steps of up to 1 us serve

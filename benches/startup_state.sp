@@ -40,7 +40,7 @@ XMhold_vb xdut.xloops.vb clamp hold 0 sg13_hv_nmos w=100u l=0.45u ng=10
 * unit 3.3 us into the ramp; rshunt (1 TOhm from every node, under 1 pA at
 * VA) runs it. KLU ran slow samples 2 and 5 in 60 s against 71 s for the
 * default solver on sample 2, with the same recovery times.
-.options klu method=gear reltol=1e-3 trtol=1 rshunt=1e12
+.options klu method=gear reltol=1e-4 trtol=1 rshunt=1e12
 .control
 save v(vout) v(xdut.xloops.va) v(xdut.xloops.vb) v(xdut.xloops.xref.xcore.e2)
 * Steps of up to 1 us, and 25 us after the release: the post script reads

@@ -22,7 +22,7 @@ Xdut vdda vddd 0 code3 code2 code1 code0 rstn vout katslope
 Cload vout 0 10p
 Rload vout 0 50k
 
-.options method=gear reltol=1e-4
+.options klu method=gear reltol=1e-3
 .control
 save v(vout) v(vdda) v(xdut.xloops.va) v(xdut.xloops.xref.xcore.e2) v(xdut.xloops.vb) v(xdut.xloops.sw0) v(xdut.xloops.sw1) v(xdut.xloops.sw2) v(xdut.xloops.sw3) v(xdut.xloops.sw4) v(xdut.xloops.sw5) v(xdut.xloops.sw6) v(xdut.xloops.sw7) v(xdut.xloops.sw8) v(xdut.xloops.sw9) v(xdut.xloops.sw10) v(xdut.xloops.sw11) v(xdut.xloops.sw12) v(xdut.xloops.sw13) v(xdut.xloops.sw14) v(xdut.xloops.sw15)
 * both readings fall on settled states, so steps of up to 1 us serve
