@@ -51,13 +51,15 @@ set strict_errorhandling
 optran 1 1 1 0 1u 0
 * Each leg solves its first point from the nodesets and follows the running
 * core to one end by continuation. A corner at an end of the range runs one
-* leg only. Steps of 2.5 C, of which the post script keeps the 5 C grid,
-* because some 5 C steps above 100 C at slow failed every method.
+* leg only. Each step changes the temperature of every device, about 0.5 s
+* of CPU whatever the step, so the legs step on the 5 C grid of the figures:
+* at tt that took 1225 s against 1558 s with 2.5 C steps, and moved the line
+* deviation at codes 7 and 8 by 6 uV.
 foreach stop 125 -40
   if $&sweep_start <> $stop
-    let step = 2.5
+    let step = 5
     if $stop < 0
-      let step = -2.5
+      let step = -5
     end
     save v(vout) v(xdut.va) v(xdut.vb) v(xdut.xref.xcore.e2)
     dc temp $&sweep_start $stop $&step

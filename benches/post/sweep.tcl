@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] common.tcl]
 
 # JOIN THE LEGS
-# Each code was swept in 2.5 C steps from the grid point nearest the corner
+# Each code was swept in 5 C steps from the grid point nearest the corner
 # temperature up to 125 C and down to -40 C, in one leg where that point is
 # an end of the range. The joined sweep, on the 5 C grid of the figures, is
 # written as sweep_codeN.txt in wrdata's columns, for the tap design and the
