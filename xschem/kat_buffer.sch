@@ -58,14 +58,15 @@ C {lab_pin.sym} -40 -330 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} -40 -270 0 1 {name=l30 lab=TAIL}
 C {lab_pin.sym} -80 -300 0 0 {name=l31 lab=PB}
 C {lab_pin.sym} -40 -300 0 1 {name=l32 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 -300 0 0 {name=M10 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 -300 0 0 {name=M10 l=4u w=12u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -330 0 1 {name=l33 lab=OUT}
 C {lab_pin.sym} 440 -270 0 1 {name=l34 lab=VSS}
 C {lab_pin.sym} 400 -300 0 0 {name=l35 lab=IB}
 C {lab_pin.sym} 440 -300 0 1 {name=l36 lab=VSS}
-T {sink near IB/8, keeps
-M9 biased without the
-load} 360 -240 0 0 0.15 0.15 {}
+T {sink, six units, 1.5
+IB whatever the load,
+so M9 keeps its gm
+open} 360 -240 0 0 0.15 0.15 {}
 T {HOLD OFF WITHOUT IB} 420 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 660 -300 0 0 {name=MOFF1 l=4u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -330 0 1 {name=l37 lab=VDD}
@@ -149,8 +150,8 @@ C {lab_pin.sym} -280 490 0 1 {name=l80 lab=PC}
 C {lab_pin.sym} -320 460 0 0 {name=l81 lab=PC}
 C {lab_pin.sym} -280 460 0 1 {name=l82 lab=VDD}
 T {24/3, the finger of
-M9, so X rests at the
-VSG of M7} -360 520 0 0 0.15 0.15 {}
+M9, so X rests near
+the VSG of M7} -360 520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -60 460 0 0 {name=M8 l=3u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -40 430 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} -40 490 0 1 {name=l84 lab=X}
@@ -164,21 +165,56 @@ C {lab_pin.sym} 440 490 0 1 {name=l88 lab=OUT}
 C {lab_pin.sym} 400 460 0 0 {name=l89 lab=X}
 C {lab_pin.sym} 440 460 0 1 {name=l90 lab=VDD}
 T {16 fingers of 24/3,
-sources 27 uA in weak
-inversion, output pole
-near 4 MHz} 360 520 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 660 460 0 0 {name=RZ w=1e-6 l=54e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+1.5 IB plus the load
+in weak inversion} 360 520 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 660 460 0 0 {name=RZ w=1e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660 430 0 0 {name=l91 lab=X}
 C {lab_pin.sym} 660 490 0 0 {name=l92 lab=Z}
-T {14 kOhm nulling
-resistor, zero in the
-LHP for every load} 600 520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 460 0 0 {name=CC model=cap_cmim w=64e-6 l=64e-6 m=1 spiceprefix=X}
+T {19 kOhm nulling
+resistor, above 1/gm9
+at the open load, so
+the zero stays in the
+LHP} 600 520 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 900 460 0 0 {name=CC model=cap_cmim w=90e-6 l=90e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 430 0 0 {name=l93 lab=Z}
 C {lab_pin.sym} 900 490 0 0 {name=l94 lab=OUT}
-T {6.2 pF Miller
-capacitor, UGF 0.4 to
-1.9 MHz} 840 520 0 0 0.15 0.15 {}
+T {12.2 pF Miller
+capacitor, sized for
+the open load with 20
+pF} 840 520 0 0 0.15 0.15 {}
+T {CURRENT LIMIT} 1140 360 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 460 0 0 {name=MS l=3u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 430 0 1 {name=l125 lab=VDD}
+C {lab_pin.sym} 1160 490 0 1 {name=l126 lab=S}
+C {lab_pin.sym} 1120 460 0 0 {name=l127 lab=X}
+C {lab_pin.sym} 1160 460 0 1 {name=l128 lab=VDD}
+T {sense, 3/3 beside
+384/3, 1/128 of the
+M9 current} 1080 520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 460 0 0 {name=MREF l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1400 430 0 1 {name=l129 lab=S}
+C {lab_pin.sym} 1400 490 0 1 {name=l130 lab=VSS}
+C {lab_pin.sym} 1360 460 0 0 {name=l131 lab=IB}
+C {lab_pin.sym} 1400 460 0 1 {name=l132 lab=VSS}
+T {one unit, IB/4, holds
+S low until M9 passes
+32 IB} 1320 520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 460 0 0 {name=MD l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1640 430 0 1 {name=l133 lab=S}
+C {lab_pin.sym} 1640 490 0 1 {name=l134 lab=VSS}
+C {lab_pin.sym} 1600 460 0 0 {name=l135 lab=S}
+C {lab_pin.sym} 1640 460 0 1 {name=l136 lab=VSS}
+T {takes the sense
+current above IB/4} 1560 520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 460 0 0 {name=MM l=4u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 430 0 1 {name=l137 lab=PC}
+C {lab_pin.sym} 1880 490 0 1 {name=l138 lab=VSS}
+C {lab_pin.sym} 1840 460 0 0 {name=l139 lab=S}
+C {lab_pin.sym} 1880 460 0 1 {name=l140 lab=VSS}
+T {eight units, so M8
+lifts X against M6 and
+holds M9 near 40 IB,
+one pole, no ringing} 1800 520 0 0 0.15 0.15 {}
 T {NOISE FILTER} -300 640 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -300 740 0 0 {name=CF1 model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 710 0 0 {name=l95 lab=INP}
@@ -229,3 +265,6 @@ C {lab_pin.sym} 1860 1030 0 0 {name=l122 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2100 1000 0 0 {name=CW11 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 2100 970 0 0 {name=l123 lab=OUT}
 C {lab_pin.sym} 2100 1030 0 0 {name=l124 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2340 1000 0 0 {name=CW12 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2340 970 0 0 {name=l141 lab=S}
+C {lab_pin.sym} 2340 1030 0 0 {name=l142 lab=VSS}
