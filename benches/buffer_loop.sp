@@ -1,64 +1,63 @@
-kat_buffer loop gain by double injection, loop broken between OUT and INN
-* VBRK and VSNS sit in series in the feedback wire, OUT - VBRK - MID - VSNS - INN.
-* The voltage run drives VBRK; the current run drives IINJ into MID.
-* Tv = -v(out)/v(mid) and Ti = -i(out to mid)/i(mid to inn), the returned
-* signal over the injected one, and T = (Tv*Ti - 1)/(Tv + Ti + 2).
-* loopv.txt holds frequency, real and imaginary parts of v(out) and v(mid);
-* loopi.txt holds those of i(vbrk) and i(vsns). The files hold the last input
-* level of the list below.
+kat_buffer loop gain by double injection over the load grid, biased by the core
+.include spice/kat_ref.spice
 
-VDD vdd 0 {vdd}
-IIB vdd ib 5u
-VTAP tap 0 1.0
-RTAP tap inp 120k
-XDUT vdd 0 inp inn out ib kat_buffer
+* SUPPLY AND CODE
+* benches/buffer_loop.tcl sets code, 0 or 15, and includes the nodesets of
+* its power-up. Code 15 gives the lowest IBB and the highest VOUT.
+Vvdda vdda 0 {vdd}
+Vsw15 sw15 0 {code == 15 ? vdd : 0}
+Vsw0 sw0 0 {code == 15 ? 0 : vdd}
+Rsw_off sw_off 0 1k
+Xref vdda 0 vg vg va vb vtap ibb
++ sw15 sw_off sw_off sw_off sw_off sw_off sw_off sw_off
++ sw_off sw_off sw_off sw_off sw_off sw_off sw_off sw0 kat_ref
+Vibb ibb ibb_buffer 0
+Xbuffer vdda 0 vtap inn out ibb_buffer kat_buffer
 
 * LOAD
-CL out 0 10p
-RL out 0 50k
+Rload out 0 50k
+Cload out 0 10p
 
 * LOOP BREAK
-VBRK mid out dc 0 ac 1
-VSNS mid inn dc 0
-IINJ 0 mid dc 0 ac 0
+* The loop is cut between its returning side (OUT, y) and its input side
+* (INN, x). A run drives either the series voltage or the shunt current.
+Vbuffer_y out buffer_node dc 0
+Vbuffer_inject buffer_node buffer_x dc 0 ac 0
+Vbuffer_x buffer_x inn dc 0
+Ibuffer_inject 0 buffer_node dc 0 ac 0
+
+* keepopinfo keeps each operating point for the core check
+.option klu rshunt=1e12 reltol=1e-4 keepopinfo
+.csparam code = {code}
 
 .control
-* no transient fallback for the operating point
+save v(buffer_x) v(buffer_node) i(vbuffer_x) i(vbuffer_y) v(va) v(vb) v(xref.xcore.e2) v(out) v(vtap) i(vibb)
+set strict_errorhandling
 optran 1 1 1 0 1u 0
-let pm_list = vector(3)
-let ugf_list = vector(3)
-compose levels values 0.75 1.32 1.0
-let k = 0
-while k < 3
-  alter vtap dc = levels[k]
+echo "code resistance capacitance dvbe loop_error vout vtap ib" > buffer_loop_op{$&code}.txt
 
-  alter vbrk acmag = 1
-  alter iinj acmag = 0
-  ac dec 40 1 1g
-  wrdata loopv.txt v(out) v(mid)
-  let tv = -v(out)/v(mid)
-  set voltage_plot = $curplot
+* Open is 1 TOhm, so every case keeps the same node list.
+foreach resistance 1e12 50e3 25e3
+  alter rload resistance = $resistance
+  foreach capacitance 0 10e-12 20e-12
+    alter cload capacitance = $capacitance
+    set case = code{$&code}_r{$resistance}_c{$capacitance}
 
-  alter vbrk acmag = 0
-  alter iinj acmag = 1
-  ac dec 40 1 1g
-  wrdata loopi.txt i(vbrk) i(vsns)
-  let ti = i(vbrk)/i(vsns)
+    alter vbuffer_inject acmag = 1
+    ac dec 20 10 100meg
+    wrdata buffer_loop_voltage_{$case}.txt v(buffer_x) v(buffer_node)
+    alter vbuffer_inject acmag = 0
+    setplot previous
+    let dvbe = v(va) - v(xref.xcore.e2)
+    let loop_error = v(va) - v(vb)
+    echo "$&code $resistance $capacitance $&dvbe $&loop_error $&v(out) $&v(vtap) $&i(vibb)" >> buffer_loop_op{$&code}.txt
 
-  let tv = {$voltage_plot}.tv
-  let loop = (tv*ti - 1)/(tv + ti + 2)
-  let loop_db = db(loop)
-  let loop_deg = 180/pi*cph(loop)
-  meas ac ugf_hz when loop_db=0 cross=last
-  meas ac phase_ugf find loop_deg when loop_db=0 cross=last
-  let pm_list[k] = 180 + phase_ugf
-  let ugf_list[k] = ugf_hz/1e6
-  let k = k + 1
+    alter ibuffer_inject acmag = 1
+    ac dec 20 10 100meg
+    wrdata buffer_loop_current_{$case}.txt i(vbuffer_x) i(vbuffer_y)
+    alter ibuffer_inject acmag = 0
+    destroy all
+  end
 end
-
-let pm_buffer_deg = vecmin(pm_list)
-let ugf_buffer_mhz = vecmax(ugf_list)
-echo "pm_buffer_deg = $&pm_buffer_deg"
-echo "ugf_buffer_mhz = $&ugf_buffer_mhz"
 .endc
 .end
