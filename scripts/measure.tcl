@@ -966,3 +966,128 @@ proc measure::figure {name value} {
 }
 
 package provide measure 1.0
+
+# SHORT CIRCUIT
+
+# The part of a record between two times, as {times values}, with both ends
+# interpolated. Points that fall on an end are replaced by it.
+proc measure::window {t v from to} {
+    checkList $t t 2
+    checkList $v v 2
+    if {[llength $t] != [llength $v]} {
+        error "t has [llength $t] points and v [llength $v]"
+    }
+    checkIncreasing $t t
+    checkNumber $from from
+    checkNumber $to to
+    if {$from >= $to} {
+        error "window from $from to $to is empty"
+    }
+    if {$from < [lindex $t 0] || $to > [lindex $t end]} {
+        error "window $from to $to lies outside the record, [lindex $t 0] to [lindex $t end]"
+    }
+    set times [list $from]
+    set values [list [valueAt $t $v $from]]
+    foreach time $t value $v {
+        if {$time > $from && $time < $to} {
+            lappend times $time
+            lappend values $value
+        }
+    }
+    lappend times $to
+    lappend values [valueAt $t $v $to]
+    return [list $times $values]
+}
+
+proc measure::windowMaximum {t v from to} {
+    lassign [window $t $v $from $to] times values
+    return [tcl::mathfunc::max {*}$values]
+}
+
+proc measure::largestMagnitude {t v from to} {
+    lassign [window $t $v $from $to] times values
+    set largest 0.0
+    foreach value $values {
+        set largest [expr {max($largest, abs($value))}]
+    }
+    return $largest
+}
+
+# Reversals of direction by more than band from the last extreme. A
+# monotonic settling has none, a single overshoot one, and ringing more.
+proc measure::turns {values band} {
+    checkList $values values 2
+    checkNumber $band band
+    if {$band <= 0.0} {
+        error "band $band is not positive"
+    }
+    set direction 0
+    set high [lindex $values 0]
+    set low $high
+    set count 0
+    foreach value [lrange $values 1 end] {
+        switch -- $direction {
+            0 {
+                set high [expr {max($high, $value)}]
+                set low [expr {min($low, $value)}]
+                if {$value - $low > $band} {
+                    set direction 1
+                    set extreme $value
+                } elseif {$high - $value > $band} {
+                    set direction -1
+                    set extreme $value
+                }
+            }
+            1 {
+                if {$value > $extreme} {
+                    set extreme $value
+                } elseif {$extreme - $value > $band} {
+                    incr count
+                    set direction -1
+                    set extreme $value
+                }
+            }
+            -1 {
+                if {$value < $extreme} {
+                    set extreme $value
+                } elseif {$value - $extreme > $band} {
+                    incr count
+                    set direction 1
+                    set extreme $value
+                }
+            }
+        }
+    }
+    return $count
+}
+
+# Fails when the signal turns twice or more between from and to by more than
+# fraction of its largest magnitude there. Returns the number of turns.
+proc measure::checkNoRinging {t v from to fraction name} {
+    checkNumber $fraction fraction
+    if {$fraction <= 0.0 || $fraction >= 1.0} {
+        error "fraction $fraction is outside 0 to 1"
+    }
+    lassign [window $t $v $from $to] times values
+    set largest [largestMagnitude $t $v $from $to]
+    if {$largest == 0.0} {
+        return 0
+    }
+    set band [expr {$fraction * $largest}]
+    set count [turns $values $band]
+    if {$count >= 2} {
+        error [format "%s rings: %d turns of more than %.3g between %.4g and %.4g s" $name $count $band $from $to]
+    }
+    return $count
+}
+
+# Seconds from release until v stays within tolerance of its value at end.
+proc measure::recoveryTime {t v release end tolerance} {
+    lassign [window $t $v $release $end] times values
+    return [settleTime $times $values $release $tolerance]
+}
+
+proc measure::largest {values name} {
+    checkList $values $name 1
+    return [tcl::mathfunc::max {*}$values]
+}
