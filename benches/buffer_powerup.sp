@@ -22,6 +22,8 @@ Vbuffer_x buffer_x inn dc 0
 
 .options method=gear reltol=1e-4 trtol=1
 .control
+* no transient fallback, should an operating point ever be solved
+optran 1 1 1 0 1u 0
 save v(out)
 tran 100n 40u uic
 wrnodev powerup_state.txt

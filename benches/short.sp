@@ -5,7 +5,7 @@ kat_buffer output shorted to VSS and to VDDA through 1 Ohm, open load then 25 kO
 * Each short lasts 10 us and is followed by 25 us of recovery. The heavy load
 * is connected 15 us before its first short.
 .param light_low=40u light_high=75u heavy_on=110u heavy_low=125u heavy_high=160u
-.param short_time=10u recovery_time=25u edge=10n
+.param short_time=10u recovery_time=25u edge=50n
 .param stop_time={heavy_high + short_time + recovery_time}
 
 * SUPPLY
@@ -28,7 +28,9 @@ Xbuffer vdd_buffer 0 vtap out_buffer out_buffer ibb kat_buffer
 Vbuffer_out out_buffer out 0
 
 * SHORTS AND LOAD
-* Each switch is a conductance that steps between 0 and 1 S within one edge.
+* Each switch is a conductance that sweeps between 1 pS and 1 S, by equal
+* steps in log, within one edge. A linear sweep stopped on a timestep too
+* small at fast as the short to VSS opened.
 Vlow low 0 pwl(0 0 {light_low} 0 {light_low + edge} 1 {light_low + short_time} 1
 + {light_low + short_time + edge} 0 {heavy_low} 0 {heavy_low + edge} 1
 + {heavy_low + short_time} 1 {heavy_low + short_time + edge} 0)
@@ -36,9 +38,9 @@ Vhigh high 0 pwl(0 0 {light_high} 0 {light_high + edge} 1 {light_high + short_ti
 + {light_high + short_time + edge} 0 {heavy_high} 0 {heavy_high + edge} 1
 + {heavy_high + short_time} 1 {heavy_high + short_time + edge} 0)
 Vheavy heavy 0 pwl(0 0 {heavy_on} 0 {heavy_on + edge} 1)
-Bshort_low out 0 i = v(out) * v(low)
-Bshort_high out vdda i = v(out, vdda) * v(high)
-Bheavy out load i = v(out, load) * v(heavy)
+Bshort_low out 0 i = v(out) * exp(27.631 * (v(low) - 1))
+Bshort_high out vdda i = v(out, vdda) * exp(27.631 * (v(high) - 1))
+Bheavy out load i = v(out, load) * exp(27.631 * (v(heavy) - 1))
 Rload load 0 25k
 Cload load 0 20p
 
@@ -53,6 +55,8 @@ Cload load 0 20p
 * 50 ns steps resolve the limiter's settling, which takes about 1 us.
 .options method=gear reltol=1e-4 trtol=1
 .control
+* no transient fallback, should an operating point ever be solved
+optran 1 1 1 0 1u 0
 save v(out) i(vbuffer_supply) i(vbuffer_out) v(va) v(vb) v(xref.xcore.e2)
 tran 50n $&stop_time 0 50n uic
 let supply = i(vbuffer_supply)
