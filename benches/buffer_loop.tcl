@@ -1,10 +1,9 @@
 # Usage: tclsh benches/buffer_loop.tcl ?-codes {0 15}?
 #
 # ngspice finds no operating point of kat_ref with the buffer from scratch, even at tt,
-# and its transient fallback leaves a state that corrupts the AC figures. So each code
-# first powers up in a transient (benches/buffer_powerup.sp), its final node voltages
-# become .nodeset lines, and benches/buffer_loop.sp then runs from them with the
-# fallback switched off. benches/post/buffer_loop.tcl reads the runs.
+# and its transient fallback corrupts the AC figures. So each code first powers up in a
+# transient (benches/buffer_powerup.sp), and its settled node voltages become the
+# nodesets of benches/buffer_loop.sp, which runs with the fallback off.
 
 package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
