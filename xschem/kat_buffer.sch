@@ -183,13 +183,13 @@ capacitor, sized for
 the open load with 20
 pF} 840 520 0 0 0.15 0.15 {}
 T {CURRENT LIMIT} 1140 360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 460 0 0 {name=MS l=3u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 460 0 0 {name=MS l=3u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 430 0 1 {name=l125 lab=VDD}
 C {lab_pin.sym} 1160 490 0 1 {name=l126 lab=S}
 C {lab_pin.sym} 1120 460 0 0 {name=l127 lab=X}
 C {lab_pin.sym} 1160 460 0 1 {name=l128 lab=VDD}
-T {sense, 3/3 beside
-384/3, 1/128 of the
+T {sense, 6/3 beside
+384/3, 1/64 of the
 M9 current} 1080 520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1380 460 0 0 {name=MREF l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1400 430 0 1 {name=l129 lab=S}
@@ -198,7 +198,7 @@ C {lab_pin.sym} 1360 460 0 0 {name=l131 lab=IB}
 C {lab_pin.sym} 1400 460 0 1 {name=l132 lab=VSS}
 T {one unit, IB/4, holds
 S low until M9 passes
-32 IB} 1320 520 0 0 0.15 0.15 {}
+16 IB} 1320 520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1620 460 0 0 {name=MD l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1640 430 0 1 {name=l133 lab=S}
 C {lab_pin.sym} 1640 490 0 1 {name=l134 lab=VSS}
@@ -206,14 +206,14 @@ C {lab_pin.sym} 1600 460 0 0 {name=l135 lab=S}
 C {lab_pin.sym} 1640 460 0 1 {name=l136 lab=VSS}
 T {takes the sense
 current above IB/4} 1560 520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1860 460 0 0 {name=MM l=4u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 460 0 0 {name=MM l=4u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 430 0 1 {name=l137 lab=PC}
 C {lab_pin.sym} 1880 490 0 1 {name=l138 lab=VSS}
 C {lab_pin.sym} 1840 460 0 0 {name=l139 lab=S}
 C {lab_pin.sym} 1880 460 0 1 {name=l140 lab=VSS}
-T {eight units, so M8
+T {four units, so M8
 lifts X against M6 and
-holds M9 near 40 IB,
+holds M9 near 24 IB,
 one pole, no ringing} 1800 520 0 0 0.15 0.15 {}
 T {NOISE FILTER} -300 640 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -300 740 0 0 {name=CF1 model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
