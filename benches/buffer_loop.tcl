@@ -8,6 +8,7 @@
 package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts netlist.tcl]
+source [file join $root benches twopass.tcl]
 
 namespace eval bufferLoop {
     variable root $::root
@@ -20,23 +21,9 @@ proc bufferLoop::fail {message} {
     return -code error "buffer_loop: $message"
 }
 
-proc bufferLoop::environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} { fail "$name is not set" }
-    return $::env($name)
-}
-
-proc bufferLoop::readText {path} {
-    if {![file isfile $path]} { fail "$path: no such file" }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc bufferLoop::writeText {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+# file and environment helpers of the whole-circuit two-pass driver
+foreach name {environment readText writeText} {
+    interp alias {} bufferLoop::$name {} twopass::$name
 }
 
 # A deck of benches/NAME.sp for one code: its title, the corner and cells, then its body

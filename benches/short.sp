@@ -53,7 +53,7 @@ Cload load 0 20p
 .csparam stop_time = {stop_time}
 
 * 50 ns steps resolve the limiter's settling, which takes about 1 us.
-.options method=gear reltol=1e-4 trtol=1
+.options klu method=gear reltol=1e-4 trtol=1
 .control
 * no transient fallback, should an operating point ever be solved
 optran 1 1 1 0 1u 0
