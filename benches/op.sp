@@ -33,10 +33,10 @@ Rload vout 0 50k
 * KLU: with the drawn blocks extracted it ran the typical run faster than the
 * default solver (203 s against 281 s), with the same VOUT at every code.
 * Most steps fall in the 5 ns after each code edge, so steps of up to 1 us
-* between the edges save only 11 %; reltol 1e-3 halves the steps at the
-* edges. At tt both together took 65 s against 113 s, with VOUT within
-* 0.12 mV and the supply current within 1 nA of 100 ns and 1e-4 at every code.
-.options klu method=gear reltol=1e-3
+* between the edges save only 11 %. reltol 1e-3 halved the steps at the
+* edges, but 3 of 30 samples at tt then stopped on a timestep too small in
+* a core npn13G2 unit 4.2 us into the ramp.
+.options klu method=gear reltol=1e-4
 .control
 * no transient fallback for the operating point
 optran 1 1 1 0 1u 0

@@ -24,7 +24,7 @@ Rload vout 0 50k
 * grid, which keeps the raw file of all nodes small. KLU: with the drawn
 * blocks extracted it ran the slow power-up in 2.5 min, and every node at
 * the sample times lay within 0.2 uV of the default solver's.
-.options klu method=gear reltol=1e-3 trtol=1 interp
+.options klu method=gear reltol=1e-4 trtol=1 interp
 
 .control
 tran 1u $&powerup_stop uic

@@ -193,3 +193,58 @@ Fix, first: `make netlists` also wrote build/lvs/CELL.spice, the xschem netlist 
 
 With selft=0 back on the extracted core, the transient failures that had sent the transient decks back to ngspice's default solver (see "Default solver on the extracted ladder") were gone, and the default solver made the op and startup_state runs, and the power-up of the two-pass benches, the longest part of CI.
 Fix: the powerup, op and startup_state decks select KLU. Side by side on the extracted blocks, the op run at tt took 203 s against 281 s with the same VOUT at every code, slow startup_state sample 2 took 60 s against 71 s with the same recovery time, and the slow power-up took 2.5 min with every node at the sample times within 0.2 uV of the default solver's. The rule script runs beside the sign-off runs. The clean-clone CI run of commit 0d10725 took 48 min 7 s, against 63 min 17 s for that of e848783, with the same figures but for the slow sweep's line deviation over every code (1.312 against 1.309 mV) and largest second difference (0.105 against 0.121 mV). It is still over the 30 minute aim; the run of f7bce94, with the same figures, took 46 min 7 s.
+
+## Power-ups shared between benches
+
+The power-up store of "Time of CI with every drawn block extracted" let one bench take the nodesets that another bench had left in build/powerup/. A state that one run leaves for another can stand in for a run that was never made, at another corner, sample or fault rerun, and no report would show it.
+Fix: every two-pass bench runs its own power-up in its own run folder (benches/twopass.tcl), and the store, its lock and its five tests are gone. One test checks that a power-up that ngspice refuses fails and leaves no nodesets.
+
+## Every operating point by gmin stepping
+
+With the three drawn blocks extracted, no AC or sweep operating point at tt or fast converged by direct Newton from its nodesets. The first iteration stopped on a singular matrix at an inner node of a ladder switch (x5, #BI). With rshunt at 10 GOhm the matrix was no longer singular, but Newton still did not converge in 1,000 iterations, nor from nodesets of an operating point that had converged, nor with nodedamping, nor on the default solver. Source stepping alone stopped on a NaN at VDDA. Each point then took about 1,400 iterations of dynamic gmin stepping (30 s at tt, code 8), most of them in failed gmin steps of 200 iterations each, and every AC analysis of the stability bench solved its point again.
+Fix: the sweep, stability and psrr decks set itl2=20 and gminfactor=100, so a failed gmin step costs 20 iterations and a good one divides gmin by up to 100. The same point took 517 iterations. At slow, direct Newton converges from the nodesets, and these options change nothing there.
+
+## Sweep steps and legs
+
+Each step of the temperature sweep changes the temperature of every device, about 0.5 s of CPU whatever the step, and the Newton iterations themselves took under a fifth of the sweep's time at slow (484 iterations for 67 points in 45 s). The sweep stepped by 2.5 C to keep a 5 C grid, a choice made when reltol was 1e-5, and at slow and fast it solved a leg of one point at the end of the range with a full operating point of its own.
+Fix: the legs step by 5 C, the grid of the figures, and a corner at an end of the range runs one leg. At tt the sweep took 1,225 s of CPU against 1,558 s, and the line deviation at codes 7 and 8 moved by 6 uV.
+
+## Steps in the transient benches
+
+The op bench spent most of its steps in the 5 ns after each code edge, about 100 a code, whatever the largest step: 1 us instead of 100 ns saved 11 %. Code edges of 20 ns instead of 2 ns took 2,304 steps against 2,153. The ladder's 40,000 extracted capacitors merged into one a net (3,200) gave 2,192 steps and the same CPU.
+Fix: the op deck solves at reltol 1e-3 with steps of up to 1 us, 65 s against 113 s at tt, with VOUT within 0.12 mV and the supply current within 1 nA at every code. The startup, brownout and vddd_late decks take KLU, reltol 1e-3 and steps of up to 1 us, and the startup_state deck steps of up to 1 us and a record that ends 25 us after the release. startup_state at reltol 1e-3 stopped on a timestep too small at slow, sample 1, as the clamps opened (node xshift0.q), so it keeps 1e-4.
+
+## Buffer stable only with its resistive load
+
+The buffer's output stage was a class-A PMOS (M9) whose only sink was a quarter-size NMOS on the bias line, about IB/8, so with no load current M9's transconductance and the output pole collapsed. On the whole circuit at tt the buffer loop read -9.5 deg with 10 pF alone and 54.1 deg with 10 pF || 200 kOhm.
+Fix: M10 sinks a fixed 1.5 IB (six units) whatever the load, and the Miller network is sized for the open load with 20 pF: CC 12.2 pF and RZ 19.3 kOhm. The stability bench holds the buffer loop at codes 0 and 15 on an open and a 25 kOhm load, each with 0 and 20 pF, in the row phase_margin_buffer_loads.
+
+## Nulling resistor for the lowest bias
+
+A 39 kOhm nulling resistor, chosen to keep the zero in the left half-plane at the lowest IB, put it near the unity-gain frequency at IB = 16 uA, where the margin fell to -28 deg (buffer loop bench).
+Fix: 19.3 kOhm with CC raised to 12.2 pF.
+
+## No current limit on the output
+
+With VOUT shorted to VSS through 1 Ohm at tt, code 8, VDDA supplied 10.3 mA through M9.
+Fix: a sense PMOS (MS, 6/3, 1/64 of M9) feeds node S against a sink of IB/4 (MREF). Above about 16 IB in M9, the excess flows into MD and is mirrored four times into PC, so M8 lifts X and M9 settles near 24 IB, 461 to 518 uA over the corners (short bench, code 0). The sink side needs no limit, since M10 is a fixed current.
+
+## Current limit too slow
+
+A first limit with a 1:2 mirror settled in about 0.5 us, while the Miller capacitor pulled X down at the short, so M9 carried 1.01 mA 200 ns after the short closed.
+Fix: the 1:4 mirror and the lower limit above.
+
+## Short switch in the short bench
+
+An ngspice switch with a 10 ns edge stopped on a timestep too small at the buffer's tail node, and a conductance ramped linearly stopped at fast as the short to VSS opened.
+Fix: each short is a conductance that sweeps from 1 pS to 1 S in equal steps of its logarithm over 50 ns.
+
+## Buffer loop bench from scratch
+
+The buffer loop bench (kat_ref and kat_buffer, outside CI) found no operating point from scratch at tt, by gmin or by source stepping.
+Fix: each code first powers up in a transient, whose end state gives the nodesets of the AC deck, which runs with the fallback off.
+
+## Current limit and the whole-circuit operating point
+
+With the current limit in, the stability bench found no operating point at tt, code 0 (codes 1 and 3 with an earlier sizing of the limit), while the buffer without the limit converged from the same nodesets. The deck then used ngspice's default gmin stepping (itl2 of 50, gmin divided by up to 10).
+Fix: the gmin stepping of "Every operating point by gmin stepping" (itl2=20, gminfactor=100) converged at every code at tt with the limit in.

@@ -15,9 +15,9 @@ katslope carries the switched-resistor PTAT reference generator of Y.-C. Tai, "O
 | simple PMOS mirror M1, M3, M5 | cascoded mirror with its own uncascoded bias copy, in 10/8 hv PMOS units (four a branch for M1, M3, M5 and the bias outputs M7 and M9, one for the bias copy M11) | Mirror output resistance enters the slope error, and a cascoded bias copy can rest at zero current. M1 against M3 sets the Q1:Q2 current ratio, which moves dVBE by about 26 mV for each unit of relative error, so each branch has four times the area of a 20/4 device (half its sigma(VT)), and the units let M1 and M3 be interdigitated. |
 | R1 and R3 values switched in pairs by 15 um switches | R1a and R1b strings with taps shorted to VSS by 10/0.45 switches; R3 string with a Kelvin tap to VTAP through 2/0.45 switches | The R3 switch carries no DC current, so its resistance and its drift leave the output. |
 | no start-up circuit described | kat_startup senses a unit npn13G2 on VA and kicks VG until Q1 runs | The current-mode core also rests with current in R1a and R1b and none in the bipolars. |
-| no output buffer | two-stage buffer with a PMOS input pair and a 12 pF MIM filter at its input, driving 10 pF and 50 kOhm | The column readout loads the reference, and the filter sets the white-noise bandwidth. |
+| no output buffer | two-stage buffer with a PMOS input pair and a 12 pF MIM filter at its input, a fixed sink of 1.5 IB and an output current limit near 24 IB, stable from an open load to 25 kOhm with 0 to 20 pF | The column readout loads the reference, and the filter sets the white-noise bandwidth. A sensor may switch its column load off, and a short on the output line must not pull milliamperes from the VDDA that the column amplifiers share. |
 | switch control at the supply | one-hot decoder in sg13g2 cells at 1.2 V and 16 level shifters to VDDA, bit 0 waking high | The code pins come from the sensor's 1.2 V register bank, and the ladder must sit at code 0 while VDDD is absent. |
-| collector current 22 uA, 416 uW | about 9 uA a branch at code 7, about 118 uA in all with the load at typical | The supply-current limit of the specification (160 uA). |
+| collector current 22 uA, 416 uW | about 9 uA a branch at code 7, about 130 uA in all with the load at typical | The supply-current limit of the specification (160 uA). |
 
 ## Resistor type
 
