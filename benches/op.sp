@@ -32,16 +32,14 @@ Rload vout 0 50k
 
 * KLU: with the drawn blocks extracted it ran the typical run faster than the
 * default solver (203 s against 281 s), with the same VOUT at every code.
-* Most steps fall in the 5 ns after each code edge, so steps of up to 1 us
-* between the edges save only 11 %. reltol 1e-3 halved the steps at the
-* edges, but 3 of 30 samples at tt then stopped on a timestep too small in
-* a core npn13G2 unit 4.2 us into the ramp.
+* Steps of up to 100 ns: with 1 us, or at reltol 1e-3, some samples stopped
+* on a timestep too small in a core npn13G2 unit early in the ramp.
 .options klu method=gear reltol=1e-4
 .control
 * no transient fallback for the operating point
 optran 1 1 1 0 1u 0
 save v(vout) v(xdut.xloops.va) v(xdut.xloops.xref.xcore.e2) i(vvdda) i(vvddd) v(xdut.xloops.vb)
-tran 20n 190u 0 1u
+tran 20n 190u 0 100n
 let loop_error = v(xdut.xloops.va) - v(xdut.xloops.vb)
 let dvbe = v(xdut.xloops.va) - v(xdut.xloops.xref.xcore.e2)
 let supply = -i(vvdda) - i(vvddd)

@@ -212,7 +212,9 @@ Fix: the legs step by 5 C, the grid of the figures, and a corner at an end of th
 ## Steps in the transient benches
 
 The op bench spent most of its steps in the 5 ns after each code edge, about 100 a code, whatever the largest step: 1 us instead of 100 ns saved 11 %. Code edges of 20 ns instead of 2 ns took 2,304 steps against 2,153. The ladder's 40,000 extracted capacitors merged into one a net (3,200) gave 2,192 steps and the same CPU.
-Fix: the op deck solves at reltol 1e-3 with steps of up to 1 us, 65 s against 113 s at tt, with VOUT within 0.12 mV and the supply current within 1 nA at every code. The startup, brownout and vddd_late decks take KLU, reltol 1e-3 and steps of up to 1 us, and the startup_state deck steps of up to 1 us and a record that ends 25 us after the release. startup_state at reltol 1e-3 stopped on a timestep too small at slow, sample 1, as the clamps opened (node xshift0.q), so it keeps 1e-4.
+At reltol 1e-3 the op run at tt took 65 s against 113 s, with VOUT within 0.12 mV and the supply current within 1 nA at every code, but 3 of its 30 samples stopped on a timestep too small in a core npn13G2 unit 4.2 us into the supply ramp. startup_state at 1e-3 stopped the same way at slow, sample 1, as the clamps opened (node xshift0.q), and the power-up of the noise bench at slow, 3.3 us into the ramp.
+With steps of up to 1 us at reltol 1e-4, 2 of the 30 samples stopped the same way 2.8 us into the ramp (samples 18 and 25); both ran with 100 ns.
+Fix: the op deck keeps its steps of up to 100 ns at reltol 1e-4. The startup, brownout and vddd_late decks take KLU, reltol 1e-3 and steps of up to 1 us, and ran at every corner that their rows name. The startup_state deck takes steps of up to 1 us and a record that ends 25 us after the release, at reltol 1e-4. The power-up stays at 1e-4.
 
 ## Buffer stable only with its resistive load
 
