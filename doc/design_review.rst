@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of katslope was read against the specification before any circuit was drawn, by reviewers who had no part in it, and the plan was then changed. A second reading of the plan added one case on how the mismatch rows are judged, and a reading of the whole circuit at every corner added rows 12 to 15. The table keeps each failing case, the fix, and the test or run that covers it, with its result where it has run. A figure comes from the clean-clone CI run of ``make test`` on commit f7bce94 unless it says otherwise, in which every whole-circuit bench simulated kat_core, kat_amp and kat_ladder from their extracted layouts (capacitance only) and the other blocks from their schematics; the others come from ``signoff sim signoff/katslope.toml BENCH --corner CORNER`` or from the make target named, on the schematics of every block.
+The plan of katslope was read against the specification before any circuit was drawn, by reviewers who had no part in it, and the plan was then changed. A second reading of the plan added one case on how the mismatch rows are judged, a reading of the whole circuit at every corner added rows 12 to 15, and a reading of main after the blocks were drawn, with the work that followed it, added rows 16 to 23. The table keeps each failing case, the fix, and the test or run that covers it, with its result where it has run. A figure in rows 1 to 15 comes from the clean-clone CI run of ``make test`` on commit f7bce94 unless it says otherwise, and rows 16 to 23 name the clean-clone CI run of commit 7badd8d. In both runs every whole-circuit bench simulated kat_core, kat_amp and kat_ladder from their extracted layouts (capacitance only) and the other blocks from their schematics. The other figures come from ``signoff sim signoff/katslope.toml BENCH --corner CORNER`` or from the make target named, on the schematics of every block.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,43 @@ The plan of katslope was read against the specification before any circuit was d
      - none
      - None needed.
      - tests/measure.test, lineFit and sweepFigures cases with known answers: pass.
+   * - 16
+     - Benches shared results: the sweep, stability, psrr and noise benches of a corner took the power-up nodesets that the first of them left in build/powerup/, so a state that one run left could stand in for a run never made, at another corner, sample or fault rerun.
+     - serious
+     - Every two-pass bench runs its own power-up in its own run folder; the store, its lock and its tests are gone, and no mismatch sample starts from another's state.
+     - tests/twopass.test, powerup-1 (a refused power-up fails and leaves no nodesets): passes. Clean-clone CI run of 7badd8d: every two-pass bench folder holds its own powerup.raw, and the benches read no file of another bench; every row that these benches judge has its figure but the stretch row psrr_stretch at tt (row 17).
+   * - 17
+     - CI took 46 to 48 minutes and 358 min of CPU against its 30 minute aim, and a power-up for every two-pass bench adds to it.
+     - serious
+     - Cheaper analyses with every row's corners, codes, grid, samples and kind of analysis kept: gmin stepping that wastes fewer iterations, one sweep leg at the ends of the range and 5 C steps, longer time steps and KLU in the transients, and a 90 minute limit on the two-pass benches. Three attempts are recorded in the design failures ("CPU of CI").
+     - Clean-clone CI run of 7badd8d: 48 min 33 s and 364 min of CPU, not below the 358 min of the review's run; three attempts are recorded, and the README says what holds the CPU. Every row met at 2cef281 is met. At tt the psrr bench lost code 13 (no operating point), so the stretch row has no value there.
+   * - 18
+     - The buffer was stable only on its resistive load: -9.5 deg with 10 pF alone and 54.1 deg with 10 pF || 200 kOhm at tt, because its class-A output stage had a sink of about IB/8.
+     - serious
+     - A fixed sink of 1.5 IB and a Miller network sized for the open load with 20 pF (CC 12.2 pF, RZ 19.3 kOhm).
+     - stability bench, project row phase_margin_buffer_loads (codes 0 and 15, open and 25 kOhm, 0 and 20 pF, 50 deg): 83.6 deg at tt, 92.4 deg at slow and 74.8 deg at fast, met (clean-clone CI run of 7badd8d). On the specified load the buffer loop reads 104.1, 111.8 and 97.1 deg, against 80.9, 86.8 and 74.3 deg before.
+   * - 19
+     - The buffer had no current limit: a 1 Ohm short of VOUT to VSS at tt drew 10.3 mA from VDDA through the output PMOS.
+     - serious
+     - A sense device at 1/64 of the output PMOS against IB/4, mirrored four times into the first stage, limits the output near 24 IB; the fixed sink limits the other direction.
+     - short bench, project rows short_supply, short_current (1 mA) and short_recovery (20 us): supply rise 495, 518 and 461 uA, output current 521, 542 and 489 uA, recovery 4.49, 3.54 and 5.55 us at tt, slow and fast, met (clean-clone CI run of 7badd8d).
+   * - 20
+     - The pending list could take any item that fails, so a buffer that lost its margin on the specified load could stand there while CI printed SIGNOFF OPEN.
+     - serious
+     - signoff/pending holds only the model row, the model fault, the datasheet and the PSRR stretch row; every other row must be met.
+     - Clean-clone CI run of 7badd8d: signoff/pending holds model_agreement, fault_circuit_model, datasheet and psrr_stretch, and katslope fails only model_agreement (55 of 56 items).
+   * - 21
+     - A power-up for each code repeats the slow supply ramp sixteen times, and operating points for the op bench need nodesets from a power-up as long as the transient they replace or from another sample's state, while the supply-current row reads a settled transient.
+     - serious
+     - Neither saving was taken; the op bench keeps its supply current from a settled transient of every code, and CPU was cut elsewhere.
+     - op bench at tt, 30 samples: supply current 129.5 uA from the settled transient of every code, met; every code within 0.953 to 1.042 V at 3 sigma, met (clean-clone CI run of 7badd8d).
+   * - 22
+     - Attempts timed by CI's wall time are inflated by any other run on the same cores, so three slow attempts could show 30 minutes out of reach when they are not.
+     - serious
+     - Attempts are measured by CPU (user plus sys), bench by bench, and the wall time comes from the one CI run.
+     - design failures, "CPU of CI": three attempts, each bench measured with ``time signoff sim``; the wall time of 48 min 33 s comes from the clean-clone CI run of 7badd8d.
+   * - 23
+     - A current-limit row read through the 1 Ohm short includes the discharge of the load and Miller capacitance, a mean over the short passes a clamp that lets 10 mA through for a microsecond, only a short to VSS was planned, and the limiter is a loop whose ringing no row saw.
+     - serious
+     - The buffer's own supply current and its output current are read as their largest values from 200 ns after each short closes, for shorts to VSS and to VDDA on the lightest and the heaviest load, and the post script fails on a current that turns twice by more than 2 % of its peak.
+     - tests/short.test (window, largest value, turns, ringing, recovery, each with known answers, both orders and garbled input): passes. short bench: no current turned twice by more than 2 % of its peak at any corner, and the rows of row 19 are met (clean-clone CI run of 7badd8d).

@@ -41,40 +41,46 @@ Every resistor is a whole number of one rsil unit, so only ratios of identical u
 
 ## Results
 
-kat_core, kat_amp and kat_ladder are drawn in Magic Tcl (layout/), and each is clean in the kit's KLayout DRC deck and matches its schematic in netgen LVS under its own signoff configuration. Every whole-circuit bench simulates these three blocks from their extracted layouts (capacitance only) and the start-up circuit, buffer, level shifters and decoder from their schematics. The figures below are from the clean-clone run of `.ci/run` (`make test`) on commit f7bce94, with an empty HOME on 8 cores, which took 46 min 7 s and ended in SIGNOFF OPEN for katslope and SIGNOFF PASS for the three block configurations. The run of commit 0d10725 before it (48 min 7 s) gave the same figures. The run of commit e848783 without KLU in the power-up, op and startup_state decks, also ended in SIGNOFF OPEN (63 min 17 s), and its figures differ from these only in the slow sweep (line deviation over every code 1.309 mV, largest second difference 0.121 mV). signoff's own table says "on the schematic" for every whole-circuit row, because four blocks have no layout; "extracted" below means kat_core, kat_amp and kat_ladder extracted and the rest schematic. No log of a judged whole-circuit run in it holds "Transient op started".
+kat_core, kat_amp and kat_ladder are drawn in Magic Tcl (layout/), and each is clean in the kit's KLayout DRC deck and matches its schematic in netgen LVS under its own signoff configuration. Every whole-circuit bench simulates these three blocks from their extracted layouts (capacitance only) and the start-up circuit, buffer, level shifters and decoder from their schematics. The figures below are from the clean-clone run of `.ci/run` (`make test`) on commit 7badd8d, with an empty HOME on 8 cores, which took 48 min 33 s and 364 min of CPU (user plus sys) and ended in SIGNOFF OPEN for katslope (55 of 56 items, model_agreement open) and SIGNOFF PASS for the three block configurations. signoff's own table says "on the schematic" for every whole-circuit row, because four blocks have no layout; "extracted" below means kat_core, kat_amp and kat_ladder extracted and the rest schematic. No log of a judged whole-circuit run in it holds "Transient op started".
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | monotonic steps (sweep) | 15 | 15 | | | extracted |
-| slope error (sweep) | 0.05 mV/C | 0.0022 | 0.0133 | 0.0077 | extracted |
-| line deviation, codes 7 and 8 (sweep) | 4 mV (stretch 1.5) | 0.445 | 0.471 | 0.458 | extracted |
-| adjacent step over mean step (sweep) | 0.5 to 1.5 | 0.969 to 1.026 | 0.969 to 1.026 | 0.968 to 1.025 | extracted |
-| VOUT at 27 C, each code, mean -/+ 3 sigma (op, 30 samples) | 0.9 to 1.1 V | 0.949 to 1.046 | | | extracted |
-| supply current, worst code (op) | 160 uA | 115.3 | | | extracted |
+| slope error (sweep) | 0.05 mV/C | 0.0027 | 0.0129 | 0.0081 | extracted |
+| line deviation, codes 7 and 8 (sweep) | 4 mV (stretch 1.5) | 0.447 | 0.478 | 0.472 | extracted |
+| adjacent step over mean step (sweep) | 0.5 to 1.5 | 0.969 to 1.025 | 0.969 to 1.026 | 0.968 to 1.025 | extracted |
+| VOUT at 27 C, each code, mean -/+ 3 sigma (op, 30 samples) | 0.9 to 1.1 V | 0.953 to 1.042 | | | extracted |
+| supply current, worst code (op) | 160 uA | 129.5 | | | extracted |
 | phase margin, core loop, every code (stability) | 50 deg | 98.1 | 100.5 | 93.6 | extracted |
-| phase margin, buffer loop, every code (stability) | 50 deg | 80.9 | 86.8 | 74.3 | extracted |
-| start-up settling after a 10 us ramp, worst of -40/27/125 C (startup) | 20 us | 10.7 | 12.0 | 8.6 | extracted |
-| output noise, code 15, 1 Hz to 1 MHz (noise) | 250 uVrms at slow | | 171.7 | | extracted |
-| PSRR at 1 kHz, worst code (psrr) | 45 dB, stretch | 36.1 | 36.3 | 35.7 | extracted, missed |
+| phase margin, buffer loop, 10 pF and 50 kOhm, every code (stability) | 50 deg | 104.1 | 111.8 | 97.1 | extracted |
+| start-up settling after a 10 us ramp, worst of -40/27/125 C (startup) | 20 us | 10.7 | 12.2 | 8.4 | extracted |
+| output noise, code 15, 1 Hz to 1 MHz (noise) | 250 uVrms at slow | | 166.0 | | extracted |
+| PSRR at 1 kHz, worst code (psrr) | 45 dB, stretch | no value (code 13) | 35.6 | 35.0 | extracted, missed |
 | model against transistors (model) | 2 mV | not built | | | |
 | decoder bench and reset test (logic) | 0 | 0 and 0 | | | RTL and gates |
 | decoder flow: violations, slack (flow) | 0, 0 ns | 0, 0.162 ns | | | routed decoder |
 
-The noise at slow splits as 62.2 % amplifier, 19.2 % mirror, 12.3 % core bipolars and R2, 5.0 % buffer and 1.3 % ladder.
+At tt the psrr bench lost code 13: its operating point failed Newton, gmin and source stepping (doc/design_failures.md, "PSRR operating point at tt, code 13"). The row is a stretch row and gates nothing, and it stands in signoff/pending.
 
 The project's own rows, from the same run:
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| line deviation, worst of all 16 codes (line_deviation_all) | 4 mV | 1.320 | 1.312 | 1.456 | extracted |
-| largest second difference of VOUT, every code (sweep_kink) | 0.5 mV | 0.088 | 0.105 | 0.097 | extracted |
+| line deviation, worst of all 16 codes (line_deviation_all) | 4 mV | 1.322 | 1.311 | 1.473 | extracted |
+| largest second difference of VOUT, every code (sweep_kink) | 0.5 mV | 0.096 | 0.171 | 0.179 | extracted |
+| buffer loop at codes 0 and 15, open and 25 kOhm, 0 and 20 pF (phase_margin_buffer_loads) | 50 deg | 83.6 | 92.4 | 74.8 | extracted |
+| buffer supply current above idle, from 200 ns into a 1 Ohm short to VSS or VDDA, open and 25 kOhm with 20 pF (short_supply) | 1000 uA | 495 | 518 | 461 | extracted |
+| buffer output current over the same windows (short_current) | 1000 uA | 521 | 542 | 489 | extracted |
+| recovery within 1 % after each short (short_recovery) | 20 us | 4.49 | 3.54 | 5.55 | extracted |
 | sigma of VBE1 - VBE2, core at 27 C, 30 samples (core_mismatch) | 1.0 mV | 0.704 | | | extracted |
-| recovery from VA = VB = 0.62 V, 30 samples (startup_state) | 20 us | 7.51 to 7.77 | 7.03 to 7.44 | | extracted |
-| recovery after VDDA 3.0 to 1.0 to 3.0 V (brownout) | 20 us | 6.0 | 3.2 | | extracted |
+| recovery from VA = VB = 0.62 V, 30 samples (startup_state) | 20 us | 7.69 to 7.96 | 7.20 to 7.61 | | extracted |
+| recovery after VDDA 3.0 to 1.0 to 3.0 V (brownout) | 20 us | 6.1 | 1.8 | | extracted |
 | VDDD held at 0 for 100 us (vddd_late) | one SW line high, VOUT within 1 % | 1 line, 0 % | | | extracted |
-| buffer gain error over 0.75 to 1.32 V at 3.0 V (buffer) | 0.1 % | | 0.0025 | 0.0076 | extracted |
+| buffer gain error over 0.75 to 1.32 V at 3.0 V (buffer) | 0.1 % | | 0.0015 | 0.0032 | extracted |
 | level-shifter wake state and delay (lvlshift) | wake 1, 10 ns | 1, 2.66 | 1, 2.85 | 1, 2.73 | schematic |
 | resistor models keep TC and noise (resistors) | see signoff/katslope.toml | met | | | unit resistors |
+
+The buffer drives its specified load of 10 pF and 50 kOhm and stays stable from an open load to 25 kOhm with 0 to 20 pF. Its output current is limited near 24 IB (461 to 542 uA in the run above) into a short to VSS, and its fixed sink of 1.5 IB limits the other direction. The short bench runs at code 0, where IB is largest.
 
 The drawn blocks, each from its own configuration in the same run (extracted, capacitance only), with layout/rules.py on each GDS:
 
@@ -90,12 +96,13 @@ The typical sweep of every code (doc/vout_vs_temperature.png, drawn by scripts/p
 
 ![VOUT against temperature, codes 0 to 15, typical, core, amplifier and ladder extracted](doc/vout_vs_temperature.png)
 
-The sweep, stability, psrr and noise benches run in two passes (benches/twopass.tcl). A power-up transient of the whole circuit at the corner runs through the codes, and its settled node voltages become the nodesets from which each code's operating point is solved, with ngspice's transient fallback switched off. The benches of one corner share one power-up (build/powerup/). Each code is swept from the corner temperature up to 125 C and down to -40 C in 2.5 C steps, and the 5 C grid of the figures is kept. doc/design_failures.md says why. The crossings of the locked corners are in doc/crossings.md (run on the schematics, commit 6724fb0).
+The sweep, stability, psrr and noise benches run in two passes (benches/twopass.tcl). Each runs its own power-up transient of the whole circuit at the corner through the codes, in its own run folder, and the settled node voltages become the nodesets from which each code's operating point is solved, with ngspice's transient fallback switched off. No bench reads a file that another bench wrote. Each code is swept in 5 C steps from the corner temperature up to 125 C and down to -40 C, in one leg at a corner that sits at an end of the range. doc/design_failures.md says why. The crossings of the locked corners are in doc/crossings.md (run on the schematics, commit 6724fb0).
 
 For the whole circuit, make writes two copies of signoff's extraction: kat_core with selft=0 on its npn13G2 units, as in its schematic (scripts/no_selfheat.tcl), and kat_ladder with its coupling capacitors moved to ground (scripts/ground_coupling.tcl). doc/port_notes.md says why.
 
-Budget notes. The amplifier draws about 39 uA against its 15 uA share and the buffer 27 uA against 25 uA, while the whole circuit stays at 115.3 uA against the 160 uA limit. The three drawn blocks take 96,048 um2, over the 0.04 mm2 target for the core, amplifier and ladder, mostly in the rsil ladder (62,346 um2). CI took 46 min 7 s against its 30 minute aim. The katslope configuration took 45 min of it (2,636 s for its rows and 74 s for its faults), layout/rules.py ran beside it (kat_core, the longest, took 18 min on the loaded machine, its latch-up search spending most of it on a Minkowski sum of the substrate ties), and the three block configurations and the tests took about a minute. Within katslope, the 31 transient runs of the op bench and the 60 of startup_state, each of the whole circuit with the extracted ladder, take most of the time.
+Budget notes. The amplifier draws about 39 uA against its 15 uA share, and the buffer, with its fixed sink of 1.5 IB, about 14 uA more than the 27 uA it drew before (the whole circuit went from 115.3 to 129.5 uA against the 160 uA limit). The three drawn blocks take 96,048 um2, over the 0.04 mm2 target for the core, amplifier and ladder, mostly in the rsil ladder (62,346 um2).
 
+CI time. The run above took 48 min 33 s of wall time and 364 min of CPU (user plus sys of `.ci/run`, with signoff's runs sharing the 8 cores), against the 30 minute aim and a CPU target of 180 min; the katslope configuration took 2,783 s of it for its rows and 39 s for its faults. Three recorded attempts (doc/design_failures.md, "CPU of CI") did not reach 180 min. What holds it is the number of whole-circuit operating points: at tt and fast no AC operating point converges by direct Newton from its nodesets, so each of the 80 AC analyses of the stability bench at those corners (four a code and eight more over the buffer's loads at codes 0 and 15) pays for its own gmin stepping, and the 31 op runs and 60 startup_state runs each integrate the whole circuit with the extracted ladder. The benches no longer share power-ups, which adds one power-up to every two-pass bench.
 
 ## Using the repository
 
@@ -111,7 +118,7 @@ The leaf cells are xschem schematics in xschem/ (kat_ladder.sch is typed out by 
 | `make crossings` | runs each block's shortest bench at the crossings of signoff/crossings/corners.toml (slow and cold, fast and hot at 3.0 V, hbt against res), outside CI; doc/crossings.md holds what they gave |
 | `make rules` | measures latch-up rule LU.b and the wide-line spacing rules on every build/layout/*.gds with layout/rules.py, in the top cell named after the file |
 
-`make test` is the test command. A whole run took 46 min 7 s on 8 cores in the run above, and .ci/run installs what the build needs from Debian (tcl, tcllib, gnuplot-nox) and calls it. The rule script's tests need the klayout module of /opt/eda/bin/python3, which the machine image provides.
+`make test` is the test command. A whole run took 48 min 33 s on 8 cores in the run above, and .ci/run installs what the build needs from Debian (tcl, tcllib, gnuplot-nox) and calls it. The rule script's tests need the klayout module of /opt/eda/bin/python3, which the machine image provides.
 
 ## Sign-off
 

@@ -250,3 +250,21 @@ Fix: each code first powers up in a transient, whose end state gives the nodeset
 
 With the current limit in, the stability bench found no operating point at tt, code 0 (codes 1 and 3 with an earlier sizing of the limit), while the buffer without the limit converged from the same nodesets. The deck then used ngspice's default gmin stepping (itl2 of 50, gmin divided by up to 10).
 Fix: the gmin stepping of "Every operating point by gmin stepping" (itl2=20, gminfactor=100) converged at every code at tt with the limit in.
+
+## PSRR operating point at tt, code 13
+
+In the clean-clone CI run of commit 7badd8d the psrr bench at tt found no operating point at code 13 from its nodesets, by Newton, gmin or source stepping, with itl2=20 and gminfactor=100 (see "Every operating point by gmin stepping"). The same code had converged by gmin stepping with ngspice's default itl2 and gminfactor before the buffer's redesign. The stretch row psrr_stretch therefore has no value at tt; it gates nothing and stands in signoff/pending.
+Not mended yet: the next step is a run of this code alone with the default gmin stepping and with the buffer's new nodes in the nodesets, before the path that sets PSRR is broken down.
+
+## CPU of CI
+
+The review of main measured 358 min of CPU (user) in the clean-clone CI run of commit 2cef281, which took 47 min 55 s, against a target of 180 min. Each attempt was measured with `time signoff sim signoff/katslope.toml BENCH --corner C` (user plus sys), on a machine that other runs shared, so single figures carry about 20 % of load.
+
+| attempt | change | measured |
+|---|---|---|
+| 1 | own power-up for every two-pass bench; itl2=20 and gminfactor=100; one sweep leg at the ends of the range; steps of up to 1 us and reltol 1e-3 in the transients; the load grid added to stability | sweep at tt 1,558 s (1,796 s before) and at slow 955 s; stability at tt 1,637 s with the grid; op at tt 65 s a run against 113 s, but 3 of 30 samples failed, and the noise power-up failed at slow, so op and the power-up went back to reltol 1e-4 |
+| 2 | sweep legs on the 5 C grid | sweep at tt 1,225 s |
+| 3 | op back to steps of 100 ns after 2 of 30 samples failed with 1 us; a 90 minute limit on the two-pass benches, after signoff stopped stability and sweep at 30 minutes with every bench of the configuration started at once | clean-clone CI run of 7badd8d: 364 min of CPU, 48 min 33 s |
+
+Per bench, from the runs of all corners of each bench with three benches side by side: stability 4,986 s (attempt 1 with the power-up at 1e-3), startup_state 4,528 s (30 samples at each of tt and slow), op 4,612 s for 31 runs with 1 us steps, startup 504 s, short 499 s, flow 124 s, noise 92 s, lvlshift 54 s, logic 7 s. With every run of the configuration started at once, each ngspice run takes more CPU than alone (an op run 149 s against 100 to 113 s), and that load is part of the 364 min.
+What holds it: the 80 AC analyses of the stability bench at tt and at fast, each with its own gmin-stepped operating point (direct Newton does not converge from the nodesets there), the 31 op and 62 startup_state transients of the whole circuit with the extracted ladder, which keep their steps for the samples that failed with longer ones, and a power-up for every two-pass bench. The CPU did not fall below the 358 min of the review's run, and the rows, corners, samples and grids are all kept.
