@@ -202,7 +202,7 @@ Fix: every two-pass bench runs its own power-up in its own run folder (benches/t
 ## Every operating point by gmin stepping
 
 With the three drawn blocks extracted, no AC or sweep operating point at tt or fast converged by direct Newton from its nodesets. The first iteration stopped on a singular matrix at an inner node of a ladder switch (x5, #BI). With rshunt at 10 GOhm the matrix was no longer singular, but Newton still did not converge in 1,000 iterations, nor from nodesets of an operating point that had converged, nor with nodedamping, nor on the default solver. Source stepping alone stopped on a NaN at VDDA. Each point then took about 1,400 iterations of dynamic gmin stepping (30 s at tt, code 8), most of them in failed gmin steps of 200 iterations each, and every AC analysis of the stability bench solved its point again.
-Fix: the sweep, stability and psrr decks set itl2=20 and gminfactor=100, so a failed gmin step costs 20 iterations and a good one divides gmin by up to 100. The same point took 517 iterations. At slow, direct Newton converges from the nodesets, and these options change nothing there.
+Fix: the sweep, stability and psrr decks set itl2=20 and gminfactor=100, so a failed gmin step costs 20 iterations and a good one divides gmin by up to 100. The same point took 517 iterations. At slow most points converge by direct Newton from the nodesets: in the clean-clone CI run of 7badd8d, 8 of the 80 stability points and none of the 16 psrr points needed gmin stepping there, against all 80 and 16 at fast.
 
 ## Sweep steps and legs
 
