@@ -19,7 +19,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.
 
 all: netlists sweep-plot
 
-netlists: $(NETLISTS) build/kat_decode.spice
+netlists: $(NETLISTS) build/kat_decode.spice build/model/kat_ref.osdi
 
 # xschem exits 1 with no netlist when HOME has no .xschem or many start at once
 build/xschem/%.spice: xschem/%.sch
@@ -29,6 +29,11 @@ build/xschem/%.spice: xschem/%.sch
 
 build/kat_decode.spice build/kat_decode.v: rtl/kat_decode.sv scripts/synth_decode.tcl
 	yosys -q -c scripts/synth_decode.tcl
+
+# MODEL
+build/model/kat_ref.osdi: model/kat_ref.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # LAYOUT
 # Each script runs from the project root and writes build/layout/CELL.gds only.

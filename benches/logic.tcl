@@ -71,5 +71,64 @@ if {[count $out/reset_run.log reset_checks] != 22} { fail "reset test ran too fe
 set mism [expr {[count $out/rtl_run.log mismatches] + [count $out/gate_run.log mismatches] \
                 + [count $out/reset_run.log reset_not_code0] + [count $out/spice.log spice_errors]}]
 set unk  [count $out/reset_run.log reset_unknowns]
-puts "mismatches = $mism"
+
+# 5. The decoder and the shifters on transistors driving the chip model, whose parameters
+# come from block runs of this bench at typical. Every code must give its slope and
+# VOUT at 27 C, and RST_N low with code 15 must give code 0.
+source $root/benches/model.tcl
+source $root/benches/twopass.tcl
+
+proc modelChecks {folder} {
+    set header [twopass::environment SIGNOFF_HEADER]
+    set netlist [twopass::environment SIGNOFF_NETLIST]
+    set temperature [twopass::environment SIGNOFF_TEMP]
+    set vddd [twopass::environment SIGNOFF_VDDD]
+    set codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+    model::extract $folder $header $netlist $codes {8} $temperature 3
+
+    set lines [list .control "set strict_errorhandling" "optran 1 1 1 0 1u 0"]
+    set cases {}
+    foreach code $codes { lappend cases [list code$code 1 $code] }
+    lappend cases [list reset 0 15]
+    foreach case $cases {
+        lassign $case name reset code
+        lappend lines "alter vrstn dc = [expr {$reset * $vddd}]"
+        foreach bit {0 1 2 3} { lappend lines "alter vcode$bit dc = [expr {(($code >> $bit) & 1) * $vddd}]" }
+        lappend lines "dc temp -40 125 5" "wrdata logic_$name.txt v(vout)" "destroy all"
+    }
+    lappend lines .endc
+    twopass::writeText [file join $folder logic_sweeps.spice] "[join $lines \n]\n"
+    set title [lindex [split [twopass::readText $::root/benches/logic_model.sp] \n] 0]
+    set deck "$title\n.include $header\n.include $netlist\n.include [file join $folder model_card.spice]\n[twopass::deckBody logic_model]"
+    twopass::writeText [file join $folder logic_model.sp] $deck
+    twopass::runSpices $folder {logic_model.sp} 1
+
+    set failures 0
+    set voutByCode {}
+    foreach code $codes {
+        lassign [measure::readVectors [file join $folder logic_code$code.txt] {real}] temperatures vout
+        lappend voutByCode $vout
+    }
+    set slopes [dict get [measure::sweepFigures $temperatures $voutByCode] slopes]
+    foreach code $codes slope $slopes vout $voutByCode {
+        set error [expr {abs($slope - [measure::targetSlope $code])}]
+        set at27 [measure::valueAt $temperatures $vout 27.0]
+        set miss [expr {$error > 0.05 || abs($at27 - 1.0) > 0.1}]
+        puts [format "model code %2d: slope %.4f mV/C (error %.4f), VOUT(27 C) %.4f V%s" $code $slope $error $at27 [expr {$miss ? ", MISS" : ""}]]
+        incr failures $miss
+    }
+    lassign [measure::readVectors [file join $folder logic_reset.txt] {real}] resetTemperatures reset
+    if {$resetTemperatures ne $temperatures} { error "the reset sweep ran at other temperatures" }
+    set difference [modelfit::largestError $temperatures $reset [lindex $voutByCode 0]]
+    set miss [expr {$difference > 1e-4}]
+    puts [format "model RST_N low, code 15: %.3f mV from code 0%s" [expr {1e3 * $difference}] [expr {$miss ? ", MISS" : ""}]]
+    incr failures $miss
+    return $failures
+}
+
+set folder [file join [twopass::environment SIGNOFF_DIR] model]
+file mkdir $folder
+if {[catch {modelChecks $folder} result]} { fail "model checks: $result" }
+puts "model_mismatches = $result"
+puts "mismatches = [expr {$mism + $result}]"
 puts "reset_unknowns = $unk"

@@ -55,12 +55,13 @@ proc twopass::runSpice {folder deck} {
     runSpices $folder [list $deck] 1
 }
 
-# Runs the decks, up to jobs at a time, each ngspice on one thread, then reads every log.
+# Runs the decks, up to jobs at a time, each ngspice on one thread in its deck's folder,
+# then reads every log.
 proc twopass::runSpices {folder decks jobs} {
     variable failurePattern
     set list [file join $folder decks.txt]
     writeText $list "[join $decks \n]\n"
-    set status [catch {exec sh -c "cd '$folder' && xargs -P $jobs -I DECK sh -c 'ngspice -b DECK > \$(basename DECK .sp).log 2>&1' < decks.txt"} message]
+    set status [catch {exec sh -c "cd '$folder' && xargs -P $jobs -I DECK sh -c 'cd \$(dirname DECK) && ngspice -b \$(basename DECK) > \$(basename DECK .sp).log 2>&1' < decks.txt"} message]
     foreach deck $decks {
         set log [file rootname $deck].log
         set text [readText [file join $folder $log]]
@@ -186,14 +187,22 @@ proc twopass::keep {time times tolerance} {
 }
 
 proc twopass::powerUp {folder header netlist codes nodes} {
+    writePowerUp $folder $header $netlist $codes
+    runSpice $folder powerup.sp
+    readPowerUp $folder $codes $nodes
+}
+
+proc twopass::writePowerUp {folder header netlist codes} {
     variable rampEnd
     variable dwell
-    variable grid
     set stop [expr {$rampEnd + $dwell * ([llength $codes] - 1)}]
     set sources "[codeSources $codes]\n.csparam powerup_stop = [format %.9g $stop]\n[deckBody powerup]"
     set deck "katslope power-up for nodesets\n.include $header\n.include $netlist\n$sources"
     writeText [file join $folder powerup.sp] $deck
-    runSpice $folder powerup.sp
+}
+
+proc twopass::readPowerUp {folder codes nodes} {
+    variable grid
     lassign [readRaw [file join $folder powerup.raw] [sampleTimes $codes] [expr {1e-3 * $grid}]] names points
     writeNodesets $folder $names $points $codes $nodes
 }
@@ -225,6 +234,10 @@ proc twopass::writeNodesets {folder names points codes nodes} {
 # PASS 2: THE BENCH
 
 proc twopass::runBench {folder header netlist bench codes temperature jobs} {
+    runSpices $folder [writeBench $folder $header $netlist $bench $codes $temperature] $jobs
+}
+
+proc twopass::writeBench {folder header netlist bench codes temperature} {
     set body [deckBody $bench]
     set title [lindex [split [readText [file join $::twopass::root benches $bench.sp]] \n] 0]
     set decks {}
@@ -235,7 +248,7 @@ proc twopass::runBench {folder header netlist bench codes temperature jobs} {
         writeText [file join $folder ${bench}_code$code.sp] $deck
         lappend decks ${bench}_code$code.sp
     }
-    runSpices $folder $decks $jobs
+    return $decks
 }
 
 proc twopass::main {arguments} {

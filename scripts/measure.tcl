@@ -476,6 +476,27 @@ proc measure::joinSweeps {first second tolerance} {
     return $joined
 }
 
+# A sweep run in legs from the 5 C grid point nearest the corner temperature,
+# STEM_to125_codeN.txt up and STEM_to-40_codeN.txt down, or one of them alone where
+# that point is an end of the range. Returned as one rising sweep on the 5 C grid.
+proc measure::legSweep {folder stem code start types} {
+    set up [file join $folder ${stem}_to125_code$code.txt]
+    set down [file join $folder ${stem}_to-40_code$code.txt]
+    if {$start == 125} {
+        set sweep [risingSweep [readVectors $down $types]]
+    } elseif {$start == -40} {
+        set sweep [risingSweep [readVectors $up $types]]
+    } else {
+        set sweep [joinSweeps [readVectors $up $types] [readVectors $down $types] 1e-4]
+    }
+    set points {}
+    foreach point [transpose $sweep] {
+        set steps [expr {([lindex $point 0] + 40.0) / 5.0}]
+        if {abs($steps - round($steps)) < 1e-6} { lappend points $point }
+    }
+    return [transpose $points]
+}
+
 # SWEEP FIGURES
 
 proc measure::targetSlope {code} {

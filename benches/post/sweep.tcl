@@ -11,21 +11,8 @@ set start [expr {5 * floor([cornerTemperature] / 5.0 + 0.5)}]
 set temperatures {}
 set voutByCode {}
 for {set code 0} {$code < 16} {incr code} {
-    if {$start == 125} {
-        set sweep [measure::risingSweep [measure::readVectors [runFile sweep_to-40_code$code.txt] $types]]
-    } elseif {$start == -40} {
-        set sweep [measure::risingSweep [measure::readVectors [runFile sweep_to125_code$code.txt] $types]]
-    } else {
-        set up [measure::readVectors [runFile sweep_to125_code$code.txt] $types]
-        set down [measure::readVectors [runFile sweep_to-40_code$code.txt] $types]
-        set sweep [measure::joinSweeps $up $down 1e-4]
-    }
-    set points {}
-    foreach point [measure::transpose $sweep] {
-        set steps [expr {([lindex $point 0] + 40.0) / 5.0}]
-        if {abs($steps - round($steps)) < 1e-6} { lappend points $point }
-    }
-    set sweep [measure::transpose $points]
+    set sweep [measure::legSweep [runFile {}] sweep $code $start $types]
+    set points [measure::transpose $sweep]
     lassign $sweep scale vout va dvbe loop
     set channel [open [runFile sweep_code$code.txt] w]
     foreach point $points {
