@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/kat_*.tcl))
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout test unit signoff rules sweep-plot taps resistors choice crossings clean
+.PHONY: all netlists schematic-equivalence layout test unit signoff rules sweep-plot taps resistors choice crossings clean
 
 all: netlists sweep-plot
 
@@ -26,6 +26,12 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# The schematics of aafddac are the last grid drawings, with a label on every pin.
+DRAWN_CELLS := kat_amp kat_buffer kat_core kat_lvlshift kat_lvlshift_on kat_startup
+
+schematic-equivalence:
+	tclsh scripts/schematic_equivalence.tcl build/schematic_equivalence aafddac $(DRAWN_CELLS)
 
 build/kat_decode.spice build/kat_decode.v: rtl/kat_decode.sv scripts/synth_decode.tcl
 	yosys -q -c scripts/synth_decode.tcl

@@ -4,91 +4,119 @@ K {}
 V {}
 S {}
 E {}
-T {kat_lvlshift: VDDD (1.2 V) to VDDA (3.0-3.6 V) level shifter, no static current.} -900 -520 0 0 0.25 0.25 {}
-T {OUT follows IN with VDDD up; with VDDD at 0 while VDDA rises it wakes with OUT LOW.} -900 -500 0 0 0.25 0.25 {}
-T {Core: cross-coupled hv PMOS MPP/MPQ, hv NMOS pull-downs MNP/MNQ, keeper MK (P wakes high, Q low); OUT = not P.} -900 -480 0 0 0.25 0.25 {}
-T {lv PMOS 1u/0.13u at VDDD: 2x the NMOS for equal} -530 -240 0 0 0.18 0.18 {}
-T {edges; charges the 4u hv gate (~8 fF) in <0.1 ns} -530 -226 0 0 0.18 0.18 {}
-T {lv NMOS 0.5u/0.13u: inverter for INB; small so that} -530 -80 0 0 0.18 0.18 {}
-T {IN (a decoder gate) sees only a few fF} -530 -66 0 0 0.18 0.18 {}
-T {hv PMOS 0.3u/2u: long and narrow so MNP wins at} -130 -240 0 0 0.18 0.18 {}
-T {1.08 V, ss, -40 C (switches down to VDDD = 0.85 V);} -130 -226 0 0 0.18 0.18 {}
-T {its pull-up of P sets the slower edge (2-4 ns)} -130 -212 0 0 0.18 0.18 {}
-T {hv PMOS 0.3u/2u: same as MPP (symmetric} 320 -240 0 0 0.18 0.18 {}
-T {contention, the keeper sets the wake state)} 320 -226 0 0 0.18 0.18 {}
-T {hv NMOS 4u/0.45u (2 fingers), gate IN at VDDD:} -130 -80 0 0 0.18 0.18 {}
-T {at 1.08 V ss -40 C it sinks ~8x what MPP sources} -130 -66 0 0 0.18 0.18 {}
-T {(P at 0.5 V); it still switches at VDDD = 0.85 V} -130 -52 0 0 0.18 0.18 {}
-T {hv NMOS 4u/0.45u (2 fingers), gate INB:} 320 -80 0 0 0.18 0.18 {}
-T {as MNP, and it also overcomes MK} 320 -66 0 0 0.18 0.18 {}
-T {keeper hv NMOS 1u/0.45u, gate P: the only pull-down} 320 80 0 0 0.18 0.18 {}
-T {in the VDDA domain with VDDD at 0, so P high / Q low} 320 94 0 0 0.18 0.18 {}
-T {is the one stable wake state; off whenever P is low,} 320 108 0 0 0.18 0.18 {}
-T {so no static current. Strong enough to beat MPQ} 320 122 0 0 0.18 0.18 {}
-T {(0.3u/2u) while P rises during the supply ramp} 320 136 0 0 0.18 0.18 {}
-T {output hv PMOS 1.5u/0.4u: raises a 10-20 fF} 720 -240 0 0 0.18 0.18 {}
-T {switch gate in ~0.2 ns; kept small to load the} 720 -226 0 0 0.18 0.18 {}
-T {latch node little} 720 -212 0 0 0.18 0.18 {}
-T {output hv NMOS 0.8u/0.45u: pulls the switch} 720 -80 0 0 0.18 0.18 {}
-T {gate down in ~0.2 ns} 720 -66 0 0 0.18 0.18 {}
-T {OUT = not P} 600 -120 0 0 0.25 0.25 {}
-T {P: ~15 um of Metal1/2 to 5 gates and 2 drains} -180 290 0 0 0.18 0.18 {}
-T {Q: as P} 70 290 0 0 0.18 0.18 {}
-T {INB: inverter to one gate} 320 290 0 0 0.18 0.18 {}
-T {IN: two gates} 570 290 0 0 0.18 0.18 {}
-T {OUT: inside the cell; the switch wire is the user's} 820 290 0 0 0.18 0.18 {}
-N -650 -200 -620 -200 {lab=IN}
-N -580 -200 -550 -200 {lab=VDDD}
-N -580 -250 -580 -230 {lab=VDDD}
-N -580 -170 -580 -150 {lab=INB}
-N -650 -40 -620 -40 {lab=IN}
-N -580 -40 -550 -40 {lab=VSS}
-N -580 -90 -580 -70 {lab=INB}
-N -580 -10 -580 10 {lab=VSS}
-N -250 -200 -220 -200 {lab=Q}
-N -180 -200 -150 -200 {lab=VDDA}
-N -180 -250 -180 -230 {lab=VDDA}
-N -180 -170 -180 -150 {lab=P}
-N 200 -200 230 -200 {lab=P}
-N 270 -200 300 -200 {lab=VDDA}
-N 270 -250 270 -230 {lab=VDDA}
-N 270 -170 270 -150 {lab=Q}
-N -250 -40 -220 -40 {lab=IN}
-N -180 -40 -150 -40 {lab=VSS}
-N -180 -90 -180 -70 {lab=P}
-N -180 -10 -180 10 {lab=VSS}
-N 200 -40 230 -40 {lab=INB}
-N 270 -40 300 -40 {lab=VSS}
-N 270 -90 270 -70 {lab=Q}
-N 270 -10 270 10 {lab=VSS}
-N 200 120 230 120 {lab=P}
-N 270 120 300 120 {lab=VSS}
-N 270 70 270 90 {lab=Q}
-N 270 150 270 170 {lab=VSS}
-N 600 -200 630 -200 {lab=P}
-N 670 -200 700 -200 {lab=VDDA}
-N 670 -250 670 -230 {lab=VDDA}
-N 670 -170 670 -150 {lab=OUT}
-N 600 -40 630 -40 {lab=P}
-N 670 -40 700 -40 {lab=VSS}
-N 670 -90 670 -70 {lab=OUT}
-N 670 -10 670 10 {lab=VSS}
-N -200 250 -200 270 {lab=P}
-N -200 330 -200 350 {lab=VSS}
-N 50 250 50 270 {lab=Q}
-N 50 330 50 350 {lab=VSS}
-N 300 250 300 270 {lab=INB}
-N 300 330 300 350 {lab=VSS}
-N 550 250 550 270 {lab=IN}
-N 550 330 550 350 {lab=VSS}
-N 800 250 800 270 {lab=OUT}
-N 800 330 800 350 {lab=VSS}
-C {devices/iopin.sym} -900 -300 0 0 {name=p1 lab=VDDD}
-C {devices/iopin.sym} -900 -260 0 0 {name=p2 lab=VDDA}
-C {devices/iopin.sym} -900 -220 0 0 {name=p3 lab=VSS}
-C {devices/ipin.sym} -900 -180 0 0 {name=p4 lab=IN}
-C {devices/opin.sym} -900 -140 0 0 {name=p5 lab=OUT}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 -200 0 0 {name=MPI
+T {kat_lvlshift: VDDD (1.2 V) to VDDA (3.0-3.6 V) level shifter, no static current.} -960 -500 0 0 0.25 0.25 {}
+T {OUT follows IN with VDDD up; with VDDD at 0 while VDDA rises it wakes with OUT LOW.} -960 -480 0 0 0.25 0.25 {}
+T {Core: cross-coupled hv PMOS MPP/MPQ, hv NMOS pull-downs MNP/MNQ, keeper MK (P wakes high, Q low); OUT = not P.} -960 -460 0 0 0.25 0.25 {}
+T {lv PMOS 1u/0.13u at VDDD: 2x the NMOS for equal
+edges; charges the 4u hv gate (~8 fF) in <0.1 ns} -760 -250 0 0 0.18 0.18 {}
+T {lv NMOS 0.5u/0.13u: inverter for INB; small so that
+IN (a decoder gate) sees only a few fF} -760 60 0 0 0.18 0.18 {}
+T {hv PMOS 0.3u/2u: long and narrow so MNP wins at
+1.08 V, ss, -40 C (switches down to VDDD = 0.85 V);
+its pull-up of P sets the slower edge (2-4 ns)} -460 -260 0 0 0.18 0.18 {}
+T {hv PMOS 0.3u/2u: same as MPP (symmetric
+contention, the keeper sets the wake state)} 170 -250 0 0 0.18 0.18 {}
+T {hv NMOS 4u/0.45u (2 fingers), gate IN at VDDD:
+at 1.08 V ss -40 C it sinks ~8x what MPP sources
+(P at 0.5 V); it still switches at VDDD = 0.85 V} -460 40 0 0 0.18 0.18 {}
+T {hv NMOS 4u/0.45u (2 fingers), gate INB:
+as MNP, and it also overcomes MK} 110 40 0 0 0.18 0.18 {}
+T {keeper hv NMOS 1u/0.45u, gate P: the only pull-down
+in the VDDA domain with VDDD at 0, so P high / Q low
+is the one stable wake state; off whenever P is low,
+so no static current. Strong enough to beat MPQ
+(0.3u/2u) while P rises during the supply ramp} 450 60 0 0 0.18 0.18 {}
+T {output hv PMOS 1.5u/0.4u: raises a 10-20 fF
+switch gate in ~0.2 ns; kept small to load the
+latch node little} 800 -220 0 0 0.18 0.18 {}
+T {output hv NMOS 0.8u/0.45u: pulls the switch
+gate down in ~0.2 ns} 800 50 0 0 0.18 0.18 {}
+T {OUT = not P} 800 -70 0 0 0.25 0.25 {}
+T {ESTIMATED WIRE LOADS} -860 290 0 0 0.3 0.3 {}
+T {P: ~15 um of Metal1/2 to
+5 gates and 2 drains} -810 520 0 0 0.18 0.18 {}
+T {Q: as P} -610 520 0 0 0.18 0.18 {}
+T {INB: inverter to one gate} -410 520 0 0 0.18 0.18 {}
+T {IN: two gates} -210 520 0 0 0.18 0.18 {}
+T {OUT: inside the cell; the
+switch wire is the user's} -10 520 0 0 0.18 0.18 {}
+N -960 -360 740 -360 {lab=VDDA}
+N -780 -280 -680 -280 {lab=VDDD}
+N -960 240 740 240 {lab=VSS}
+N -960 -320 -840 -320 {lab=IN}
+N -840 -320 -220 -320 {lab=IN}
+N -840 -320 -840 -160 {lab=IN}
+N -840 -160 -840 0 {lab=IN}
+N -840 -160 -820 -160 {lab=IN}
+N -840 0 -820 0 {lab=IN}
+N -780 -190 -780 -280 {lab=VDDD}
+N -780 -160 -780 -190 {lab=VDDD}
+N -780 -130 -780 -80 {lab=INB}
+N -780 -80 -780 -30 {lab=INB}
+N -780 0 -780 30 {lab=VSS}
+N -780 30 -780 240 {lab=VSS}
+N -780 -80 -480 -80 {lab=INB}
+N -480 -80 -480 160 {lab=INB}
+N -480 160 0 160 {lab=INB}
+N 0 160 0 0 {lab=INB}
+N 0 0 60 0 {lab=INB}
+N -220 -320 -220 0 {lab=IN}
+N -220 0 -180 0 {lab=IN}
+N -140 -190 -140 -360 {lab=VDDA}
+N -140 -160 -140 -190 {lab=VDDA}
+N -140 -130 -140 -80 {lab=P}
+N -140 -80 -140 -30 {lab=P}
+N -140 0 -140 30 {lab=VSS}
+N -140 30 -140 240 {lab=VSS}
+N 100 -190 100 -360 {lab=VDDA}
+N 100 -160 100 -190 {lab=VDDA}
+N 100 -130 100 -100 {lab=Q}
+N 100 -100 100 -50 {lab=Q}
+N 100 -50 100 -30 {lab=Q}
+N 100 0 100 30 {lab=VSS}
+N 100 30 100 240 {lab=VSS}
+N 60 -160 20 -160 {lab=P}
+N 20 -160 20 -80 {lab=P}
+N 20 -80 -140 -80 {lab=P}
+N -100 -160 -60 -160 {lab=Q}
+N -60 -160 -60 -100 {lab=Q}
+N -60 -100 100 -100 {lab=Q}
+N 20 -80 440 -80 {lab=P}
+N 440 -80 660 -80 {lab=P}
+N 380 -30 380 -50 {lab=Q}
+N 380 -50 100 -50 {lab=Q}
+N 420 0 440 0 {lab=P}
+N 440 0 440 -80 {lab=P}
+N 380 0 380 30 {lab=VSS}
+N 380 30 380 240 {lab=VSS}
+N 660 -160 700 -160 {lab=P}
+N 660 -160 660 -80 {lab=P}
+N 660 -80 660 0 {lab=P}
+N 660 0 700 0 {lab=P}
+N 740 -190 740 -360 {lab=VDDA}
+N 740 -160 740 -190 {lab=VDDA}
+N 740 -130 740 -80 {lab=OUT}
+N 740 -80 740 -30 {lab=OUT}
+N 740 -80 960 -80 {lab=OUT}
+N 740 0 740 30 {lab=VSS}
+N 740 30 740 240 {lab=VSS}
+N -800 470 -800 500 {lab=VSS}
+N -600 470 -600 500 {lab=VSS}
+N -400 470 -400 500 {lab=VSS}
+N -200 470 -200 500 {lab=VSS}
+N 0 470 0 500 {lab=VSS}
+N -860 500 0 500 {lab=VSS}
+N -800 370 -800 410 {lab=P}
+N -600 370 -600 410 {lab=Q}
+N -400 370 -400 410 {lab=INB}
+N -200 370 -200 410 {lab=IN}
+N 0 370 0 410 {lab=OUT}
+C {devices/iopin.sym} -680 -280 0 0 {name=p1 lab=VDDD}
+C {devices/iopin.sym} -960 -360 0 1 {name=p2 lab=VDDA}
+C {devices/iopin.sym} -960 240 0 1 {name=p3 lab=VSS}
+C {devices/ipin.sym} -960 -320 0 0 {name=p4 lab=IN}
+C {devices/opin.sym} 960 -80 0 0 {name=p5 lab=OUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -160 0 0 {name=MPI
 l=0.13u
 w=1u
 ng=1
@@ -96,11 +124,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -650 -200 0 0 {name=lMPIG sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} -550 -200 2 0 {name=lMPIB sig_type=std_logic lab=VDDD}
-C {devices/lab_pin.sym} -580 -250 1 0 {name=lMPIS sig_type=std_logic lab=VDDD}
-C {devices/lab_pin.sym} -580 -150 3 0 {name=lMPID sig_type=std_logic lab=INB}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 -40 0 0 {name=MNI
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 0 0 0 {name=MNI
 l=0.13u
 w=0.5u
 ng=1
@@ -108,11 +132,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -650 -40 0 0 {name=lMNIG sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} -550 -40 2 0 {name=lMNIB sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -580 -90 1 0 {name=lMNID sig_type=std_logic lab=INB}
-C {devices/lab_pin.sym} -580 10 3 0 {name=lMNIS sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} -200 -200 0 0 {name=MPP
+C {sg13g2_pr/sg13_hv_pmos.sym} -120 -160 0 1 {name=MPP
 l=2u
 w=0.3u
 ng=1
@@ -120,11 +140,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -250 -200 0 0 {name=lMPPG sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} -150 -200 2 0 {name=lMPPB sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} -180 -250 1 0 {name=lMPPS sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} -180 -150 3 0 {name=lMPPD sig_type=std_logic lab=P}
-C {sg13g2_pr/sg13_hv_pmos.sym} 250 -200 0 0 {name=MPQ
+C {sg13g2_pr/sg13_hv_pmos.sym} 80 -160 0 0 {name=MPQ
 l=2u
 w=0.3u
 ng=1
@@ -132,11 +148,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 200 -200 0 0 {name=lMPQG sig_type=std_logic lab=P}
-C {devices/lab_pin.sym} 300 -200 2 0 {name=lMPQB sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 270 -250 1 0 {name=lMPQS sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 270 -150 3 0 {name=lMPQD sig_type=std_logic lab=Q}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 -40 0 0 {name=MNP
+C {sg13g2_pr/sg13_hv_nmos.sym} -160 0 0 0 {name=MNP
 l=0.45u
 w=4u
 ng=2
@@ -144,11 +156,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -250 -40 0 0 {name=lMNPG sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} -150 -40 2 0 {name=lMNPB sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -180 -90 1 0 {name=lMNPD sig_type=std_logic lab=P}
-C {devices/lab_pin.sym} -180 10 3 0 {name=lMNPS sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 250 -40 0 0 {name=MNQ
+C {sg13g2_pr/sg13_hv_nmos.sym} 80 0 0 0 {name=MNQ
 l=0.45u
 w=4u
 ng=2
@@ -156,11 +164,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 200 -40 0 0 {name=lMNQG sig_type=std_logic lab=INB}
-C {devices/lab_pin.sym} 300 -40 2 0 {name=lMNQB sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 270 -90 1 0 {name=lMNQD sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 270 10 3 0 {name=lMNQS sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 250 120 0 0 {name=MK
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 1 {name=MK
 l=0.45u
 w=1u
 ng=1
@@ -168,11 +172,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 200 120 0 0 {name=lMKG sig_type=std_logic lab=P}
-C {devices/lab_pin.sym} 300 120 2 0 {name=lMKB sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 270 70 1 0 {name=lMKD sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 270 170 3 0 {name=lMKS sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 650 -200 0 0 {name=MOP
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 -160 0 0 {name=MOP
 l=0.4u
 w=1.5u
 ng=1
@@ -180,11 +180,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 600 -200 0 0 {name=lMOPG sig_type=std_logic lab=P}
-C {devices/lab_pin.sym} 700 -200 2 0 {name=lMOPB sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 670 -250 1 0 {name=lMOPS sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 670 -150 3 0 {name=lMOPD sig_type=std_logic lab=OUT}
-C {sg13g2_pr/sg13_hv_nmos.sym} 650 -40 0 0 {name=MON
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=MON
 l=0.45u
 w=0.8u
 ng=1
@@ -192,22 +188,17 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 600 -40 0 0 {name=lMONG sig_type=std_logic lab=P}
-C {devices/lab_pin.sym} 700 -40 2 0 {name=lMONB sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 670 -90 1 0 {name=lMOND sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 670 10 3 0 {name=lMONS sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -200 300 0 0 {name=CWP model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} -200 250 1 0 {name=lCWPa sig_type=std_logic lab=P}
-C {devices/lab_pin.sym} -200 350 3 0 {name=lCWPb sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 50 300 0 0 {name=CWQ model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 50 250 1 0 {name=lCWQa sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 50 350 3 0 {name=lCWQb sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 300 0 0 {name=CWB model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 300 250 1 0 {name=lCWBa sig_type=std_logic lab=INB}
-C {devices/lab_pin.sym} 300 350 3 0 {name=lCWBb sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 550 300 0 0 {name=CWI model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 550 250 1 0 {name=lCWIa sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 550 350 3 0 {name=lCWIb sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 300 0 0 {name=CWO model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 800 250 1 0 {name=lCWOa sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 800 350 3 0 {name=lCWOb sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} -800 440 0 0 {name=CWP model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -600 440 0 0 {name=CWQ model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -400 440 0 0 {name=CWB model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -200 440 0 0 {name=CWI model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 440 0 0 {name=CWO model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_wire.sym} -600 -80 0 0 {name=lINB sig_type=std_logic lab=INB}
+C {devices/lab_wire.sym} 560 -80 0 0 {name=lP sig_type=std_logic lab=P}
+C {devices/lab_wire.sym} 240 -50 0 0 {name=lQ sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} -800 370 1 0 {name=lCWP sig_type=std_logic lab=P}
+C {devices/lab_pin.sym} -600 370 1 0 {name=lCWQ sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} -400 370 1 0 {name=lCWB sig_type=std_logic lab=INB}
+C {devices/lab_pin.sym} -200 370 1 0 {name=lCWI sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 0 370 1 0 {name=lCWO sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} -860 500 0 0 {name=lVSS sig_type=std_logic lab=VSS}

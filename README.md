@@ -111,6 +111,7 @@ The leaf cells are xschem schematics in xschem/ (kat_ladder.sch is typed out by 
 | command | what it does |
 |---|---|
 | `make` | netlists every cell, synthesises the decoder, runs the typical sweep and draws doc/vout_vs_temperature.png |
+| `make schematic-equivalence` | netlists each schematic in xschem/ but kat_ladder, and its grid drawing of commit aafddac, and fails unless netgen matches every pair uniquely and the device lines, their order and the port lists are equal (scripts/schematic_equivalence.tcl) |
 | `make layout` | runs the Magic Tcl script of each drawn block (layout/kat_core.tcl, layout/kat_amp.tcl, layout/kat_ladder.tcl) and writes build/layout/CELL.gds |
 | `make test` | the CI entry: netlists, decoder and layouts from source, the project's own tests (`tclsh tests/run.tcl`), the whole-circuit copies of the extracted kat_core and kat_ladder, then `signoff run` on every configuration in signoff/ with layout/rules.py on every layout beside it (either failing fails the test, and a negative margin fails the rules) |
 | `make taps` | redesigns the ladder taps from two whole-circuit sweeps at typical |
