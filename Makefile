@@ -15,7 +15,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/kat_*.tcl))
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout test unit signoff rules sweep-plot taps resistors choice crossings clean
+.PHONY: all netlists layout test unit signoff rules sweep-plot taps resistors choice crossings clean \
+	plots slope-plot deviation-plot margin-plot startup-plot noise-plot layout-pictures
 
 all: netlists sweep-plot
 
@@ -102,6 +103,45 @@ rules: layout
 sweep-plot: netlists layout $(SIM_EXTRACTED)
 	signoff sim signoff/katslope.toml sweep --corner tt --samples 0
 	tclsh scripts/plot_sweep.tcl build/signoff/katslope.sim.sweep/spec/sweep/tt doc/vout_vs_temperature.png
+
+# DATASHEET PLOTS
+# RUN is the spec folder of a katslope sign-off run, for example
+# build/signoff/katslope/spec, and RUN_NAME names that run in every plot
+# (RUN_NAME="CI run of 7badd8d"). The noise plot reads noise_density.txt,
+# which benches/noise.sp does not write yet, so it fails and comes last.
+PLOT := tclsh scripts/plots.tcl
+
+plots: slope-plot deviation-plot margin-plot startup-plot noise-plot
+
+slope-plot:
+	$(PLOT) slope "$(RUN)" "$(RUN_NAME)" doc/slope_vs_code.png
+
+deviation-plot:
+	$(PLOT) deviation "$(RUN)" "$(RUN_NAME)" doc/line_deviation_vs_code.png
+
+margin-plot:
+	$(PLOT) margin "$(RUN)" "$(RUN_NAME)" doc/phase_margin_vs_code.png
+
+startup-plot:
+	$(PLOT) startup "$(RUN)" "$(RUN_NAME)" doc/startup.png
+
+noise-plot:
+	$(PLOT) noise "$(RUN)" "$(RUN_NAME)" doc/noise_density.png
+
+# LAYOUT PICTURES
+# Each GDS in build/layout, in the kit's layer colours, named in the caption
+# by LAYOUT_NAME (by default the commit that make runs on).
+LAYER_PROPERTIES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null)
+LAYOUT_NAME ?= $(if $(COMMIT),make layout on commit $(COMMIT))
+
+layout-pictures: layout
+	@set -- build/layout/*.gds; \
+	if [ ! -e "$$1" ]; then echo "layout-pictures: no layout in build/layout"; exit 1; fi; \
+	for gds in "$$@"; do \
+	    $(KLAYOUT_PYTHON) scripts/layout_picture.py "$$gds" $(LAYER_PROPERTIES) "$(LAYOUT_NAME)" \
+	        doc/layout_$$(basename "$$gds" .gds).png || exit 1; \
+	done
 
 # DESIGN STEPS, outside CI
 taps: netlists
