@@ -16,7 +16,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/kat_*.tc
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists schematic-equivalence layout test unit signoff rules sweep-plot taps resistors choice crossings clean \
-	plots slope-plot deviation-plot margin-plot startup-plot noise-plot layout-pictures
+	plots slope-plot deviation-plot margin-plot startup-plot noise-plot layout-pictures model-sweep
 
 all: netlists sweep-plot
 
@@ -153,6 +153,11 @@ layout-pictures: layout
 	    $(KLAYOUT_PYTHON) scripts/layout_picture.py "$$gds" $(LAYER_PROPERTIES) "$(LAYOUT_NAME)" \
 	        doc/layout_$$(basename "$$gds" .gds).png || exit 1; \
 	done
+
+# MODEL RECORD, outside CI
+# Every code of the model on a 1 C grid at typical, with parameters from its own block runs.
+model-sweep: netlists layout $(SIM_EXTRACTED)
+	signoff sim signoff/design/katslope.toml model_sweep --corner tt --samples 0
 
 # DESIGN STEPS, outside CI
 taps: netlists

@@ -270,7 +270,7 @@ proc model::main {arguments} {
     }
     foreach code $codes {
         lappend decks model_code$code/[writeDeck [file join $folder model_code$code] model_run $header $netlist \
-            ".param code=$code\n.include [file join $folder model_card.spice]" [switchSources $code 0]]
+            ".param code=$code sweep_step=5\n.include [file join $folder model_card.spice]" [switchSources $code 0]]
     }
     runSpices $folder $decks $jobs
 

@@ -14,10 +14,11 @@ Cload vout 0 10p
 Rload vout 0 50k
 
 .csparam code = {code}
+.csparam sweep_step = {sweep_step}
 .control
 set strict_errorhandling
 optran 1 1 1 0 1u 0
-dc temp -40 125 5
+dc temp -40 125 $&sweep_step
 wrdata model_code{$&code}.txt v(vout)
 .endc
 .end

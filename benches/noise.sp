@@ -38,6 +38,9 @@ optran 1 1 1 0 1u 0
 save all
 noise v(vout) vvdda dec 20 1 1meg 1
 
+* output density, for the datasheet's plot
+wrdata noise_density.txt noise1.onoise_spectrum
+
 * integrated noise of every source, 1 Hz to 1 MHz
 setplot noise2
 print all > noise_sources.txt
