@@ -16,7 +16,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/kat_*.tc
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists schematic-equivalence layout test unit signoff rules sweep-plot taps resistors choice crossings clean \
-	plots slope-plot deviation-plot margin-plot startup-plot noise-plot layout-pictures model-sweep
+	plots slope-plot deviation-plot margin-plot startup-plot noise-plot layout-pictures model-sweep symbol-picture
 
 all: netlists sweep-plot
 
@@ -153,6 +153,13 @@ layout-pictures: layout
 	    $(KLAYOUT_PYTHON) scripts/layout_picture.py "$$gds" $(LAYER_PROPERTIES) "$(LAYOUT_NAME)" \
 	        doc/layout_$$(basename "$$gds" .gds).png || exit 1; \
 	done
+
+# SYMBOL PICTURE, outside CI
+# xschem writes SVG without a display, and ImageMagick turns it into the PNG.
+symbol-picture: xschem/katslope.sym
+	@mkdir -p build/symbol $(HOME)/.xschem
+	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' --svg --plotfile build/symbol/katslope.svg $<
+	convert -density 60 -background white -flatten build/symbol/katslope.svg doc/katslope_symbol.png
 
 # MODEL RECORD, outside CI
 # Every code of the model on a 1 C grid at typical, with parameters from its own block runs.

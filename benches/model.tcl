@@ -17,7 +17,7 @@ namespace eval model {
     variable tref 27.0
     # testbench nets of the core-loop decks that a device other than a resistor touches
     variable coreNets {vdda vg va vb vtap ibb}
-    variable sweepTypes {real real real real real}
+    variable sweepTypes {real real real real real real}
 }
 
 proc model::fail {message} {
@@ -86,12 +86,12 @@ proc model::ladderRatios {folder code r2} {
     return [list $temperatures $alpha $beta $r1a $r1b]
 }
 
-# The core loop's sweep as {temperatures vbe dvbe bias}. The model's VBE is VB, which the
+# The core loop's sweep as {temperatures vbe dvbe bias supply}. The model's VBE is VB, which the
 # loop holds at Q1's VBE within the amplifier's offset, and its dVBE is VB - VE2 across R2:
 # beta (about 11) would carry an offset of 85 uV taken from VA into VOUT as 1 mV.
 proc model::coreSweep {folder code start} {
     variable sweepTypes
-    lassign [measure::legSweep $folder core $code $start $sweepTypes] temperatures va dvbe loop vtap bias
+    lassign [measure::legSweep $folder core $code $start $sweepTypes] temperatures va dvbe loop vtap bias supply
     set vb {}
     set across {}
     foreach tempC $temperatures a $va d $dvbe error $loop {
@@ -99,7 +99,7 @@ proc model::coreSweep {folder code start} {
         lappend vb [expr {$a - $error}]
         lappend across [expr {$d - $error}]
     }
-    return [list $temperatures $vb $across $bias]
+    return [list $temperatures $vb $across $bias $supply]
 }
 
 # MODEL CARD
@@ -169,7 +169,7 @@ proc model::coreFits {folder ladderCodes coreCodes start} {
             set spread [expr {max($spread, abs($vbe - $reference))}]
         }
     }
-    lassign [dict get $cores $middle] temperatures vbe dvbe bias
+    lassign [dict get $cores $middle] temperatures vbe dvbe bias supply
     set vbeFit [modelfit::vbeFit $temperatures $vbe $tref]
     set dvbeFit [modelfit::dvbeFit $temperatures $dvbe $tref]
     set parameters [list tref $tref vg0 [dict get $vbeFit vg0] vbe0 [dict get $vbeFit vbe0] eta [dict get $vbeFit eta] \
@@ -188,7 +188,7 @@ proc model::coreFits {folder ladderCodes coreCodes start} {
     }
     lappend parameters {*}$tc
     return [dict create parameters $parameters vbe $vbeFit dvbe $dvbeFit alphas $alphas betas $betas spread $spread \
-        bias [modelfit::quadraticFit $temperatures $bias $tref]]
+        bias [modelfit::quadraticFit $temperatures $bias $tref] temperatures $temperatures supply $supply]
 }
 
 # kat_buffer alone, biased as the core biases it at the middle code.
@@ -202,25 +202,33 @@ proc model::bufferFits {folder} {
     variable tref
     set offsets [dict create]
     foreach input {0.9 1.0 1.1} {
-        lassign [measure::readVectors [file join $folder buffer buffer_input$input.txt] {real}] temperatures offset
+        lassign [measure::readVectors [file join $folder buffer buffer_input$input.txt] {real real real}] \
+            temperatures offset load supply
         dict set offsets $input $offset
+        dict set loads $input $load
+        dict set supplies $input $supply
     }
-    lassign [measure::readVectors [file join $folder buffer buffer_loaded.txt] {real}] loadedTemperatures loaded
+    lassign [measure::readVectors [file join $folder buffer buffer_loaded.txt] {real real}] loadedTemperatures loaded
     if {$loadedTemperatures ne $temperatures} { fail "the buffer's runs differ in temperature" }
-    set offsetFit [modelfit::polynomialFit $temperatures [dict get $offsets 1.0] $tref]
     set gains {}
     set resistances {}
-    foreach low [dict get $offsets 0.9] high [dict get $offsets 1.1] base [dict get $offsets 1.0] more $loaded {
+    set unloaded {}
+    foreach low [dict get $offsets 0.9] high [dict get $offsets 1.1] base [dict get $offsets 1.0] more $loaded \
+            current [dict get $loads 1.0] {
         lappend gains [expr {($high - $low) / 0.2}]
-        lappend resistances [expr {($base - $more) / 20e-6}]
+        set resistance [expr {($base - $more) / 20e-6}]
+        lappend resistances $resistance
+        # the offset without load, since the model's own load draws through rout
+        lappend unloaded [expr {$base + $resistance * $current}]
     }
+    set offsetFit [modelfit::polynomialFit $temperatures $unloaded $tref]
     set gainError [expr {[tcl::mathop::+ {*}$gains] / [llength $gains]}]
     set routFit [modelfit::quadraticFit $temperatures $resistances $tref]
     set parameters [list offset0 [dict get $offsetFit c0] offset_tc1 [dict get $offsetFit c1] \
         offset_tc2 [dict get $offsetFit c2] offset_at 1.0 gain_error $gainError \
         rout [dict get $routFit value] rout_tc1 [dict get $routFit tc1] rout_tc2 [dict get $routFit tc2]]
     return [dict create parameters $parameters offset $offsetFit gain $gainError rout $routFit \
-        rout_max [tcl::mathfunc::max {*}$resistances]]
+        rout_max [tcl::mathfunc::max {*}$resistances] temperatures $temperatures supply [dict get $supplies 1.0]]
 }
 
 # Every block run and fit; writes model_card.spice and returns {core buffer} fits.
@@ -302,6 +310,10 @@ proc model::main {arguments} {
     measure::figure gain_error_ppm [expr {1e6 * [dict get $buffer gain]}]
     measure::figure rout_ohm [dict get $buffer rout_max]
     measure::figure rout_fit_ohm [dict get $buffer rout residual]
+
+    # SUPPLY CURRENT BY BLOCK at the corner's temperature, the core at the middle code with IBB
+    measure::figure core_idd_ua [expr {1e6 * [measure::valueAt [dict get $core temperatures] [dict get $core supply] $temperature]}]
+    measure::figure buffer_idd_ua [expr {1e6 * [measure::valueAt [dict get $buffer temperatures] [dict get $buffer supply] $temperature]}]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

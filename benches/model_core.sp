@@ -28,12 +28,13 @@ foreach stop 125 -40
     if $stop < 0
       let step = -5
     end
-    save v(va) v(vb) v(xref.xcore.e2) v(vtap) i(vibb)
+    save v(va) v(vb) v(xref.xcore.e2) v(vtap) i(vibb) i(vvdda)
     dc temp $&sweep_start $stop $&step
     let dvbe = v(va) - v(xref.xcore.e2)
     let loop_error = v(va) - v(vb)
     let bias = i(vibb)
-    wrdata core_to{$stop}_code{$&code}.txt v(va) dvbe loop_error v(vtap) bias
+    let supply = -i(vvdda)
+    wrdata core_to{$stop}_code{$&code}.txt v(va) dvbe loop_error v(vtap) bias supply
     destroy all
   end
 end

@@ -37,7 +37,7 @@ module kat_ref_va(vdda, vss, sw0, sw1, sw2, sw3, sw4, sw5, sw6, sw7,
     parameter real switch_width = 0.05 from (0:inf);  // V, transition of a switch line
 
     // BUFFER
-    parameter real offset0 = 0.0;                   // V, at tref and an input of offset_at
+    parameter real offset0 = 0.0;                   // V, without load, at tref and an input of offset_at
     parameter real offset_tc1 = 0.0;                // V/K
     parameter real offset_tc2 = 0.0;                // V/K^2
     parameter real offset_at = 1.0;                 // V

@@ -6,7 +6,10 @@ spice_sym_def=".include spice/katslope.spice"
 }
 T {@symname} -38 -6 0 0 0.3 0.3 {}
 T {@name} 50 -78 0 0 0.2 0.2 {}
-P 4 5 -100 -60 100 -60 100 60 -100 60 -100 -60 {}
+L 4 -100 -60 100 -60 {}
+L 4 100 -60 100 60 {}
+L 4 100 60 -100 60 {}
+L 4 -100 60 -100 -60 {}
 B 5 -42.5 -82.5 -37.5 -77.5 {name=VDDA dir=inout}
 L 7 -40 -80 -40 -60 {}
 T {VDDA} -44 -56 0 0 0.2 0.2 {}
