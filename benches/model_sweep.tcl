@@ -7,6 +7,7 @@
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] model.tcl]
+source [file join $root scripts plot_sweep.tcl]
 
 namespace eval modelSweep {
     variable codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
@@ -59,22 +60,8 @@ proc modelSweep::main {arguments} {
         puts $channel "\n"
     }
     close $channel
-    set script [file join $folder plot.gp]
-    set channel [open $script w]
-    puts $channel "set terminal pngcairo size 640,440 font ',9'
-set output '$png'
-set xlabel 'temperature (C)'
-set ylabel 'VOUT less its best-fit line (mV)'
-set xrange \[-40:125\]
-set grid
-set key off
-set cbrange \[0:15\]
-set cblabel 'code'
-set title 'katslope model, codes 0 to 15 on a 1 C grid, $corner, parameters from block runs (make model-sweep)'
-plot for \[code=0:15\] '$data' index code using 1:2 with lines lw 1.2 lc palette cb code"
-    close $channel
-    exec gnuplot $script
-    puts "wrote $png"
+    plotCodes $data $png "VOUT less its best-fit line (mV)" \
+        "katslope model, codes 0 to 15 on a 1 C grid, $corner, parameters from block runs (make model-sweep)"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -152,25 +152,7 @@ proc modelfit::dvbeFit {temperatures values {tref 27.0}} {
 
 # RATIOS, OFFSET AND BIAS
 
-# y(T) = y0 (1 + tc1 dt + tc2 dt^2), dt = T - Tref.
-proc modelfit::quadraticFit {temperatures values {tref 27.0}} {
-    checkVector $temperatures temperatures 3
-    set constant {}
-    set linear {}
-    set square {}
-    foreach tempC $temperatures {
-        set dt [expr {$tempC - $tref}]
-        lappend constant 1.0
-        lappend linear $dt
-        lappend square [expr {$dt * $dt}]
-    }
-    lassign [leastSquares [list $constant $linear $square] $values] coefficients residual
-    lassign $coefficients y0 y1 y2
-    if {$y0 == 0} { error "the fit is zero at the reference temperature" }
-    return [dict create value $y0 tc1 [expr {$y1 / $y0}] tc2 [expr {$y2 / $y0}] residual $residual]
-}
-
-# Offset as a polynomial in dt, which may cross zero.
+# A polynomial in dt = T - Tref, c0 + c1 dt + c2 dt^2, which may cross zero.
 proc modelfit::polynomialFit {temperatures values {tref 27.0}} {
     checkVector $temperatures temperatures 3
     set constant {}
@@ -185,6 +167,15 @@ proc modelfit::polynomialFit {temperatures values {tref 27.0}} {
     lassign [leastSquares [list $constant $linear $square] $values] coefficients residual
     lassign $coefficients c0 c1 c2
     return [dict create c0 $c0 c1 $c1 c2 $c2 residual $residual]
+}
+
+# The same as y0 (1 + tc1 dt + tc2 dt^2), for a ratio, a current or a resistance.
+proc modelfit::quadraticFit {temperatures values {tref 27.0}} {
+    set fit [polynomialFit $temperatures $values $tref]
+    set y0 [dict get $fit c0]
+    if {$y0 == 0} { error "the fit is zero at the reference temperature" }
+    return [dict create value $y0 tc1 [expr {[dict get $fit c1] / $y0}] tc2 [expr {[dict get $fit c2] / $y0}] \
+        residual [dict get $fit residual]]
 }
 
 # AGREEMENT

@@ -268,3 +268,28 @@ The review of main measured 358 min of CPU (user) in the clean-clone CI run of c
 
 Per bench, from the runs of all corners of each bench with three benches side by side: stability 4,986 s (attempt 1 with the power-up at 1e-3), startup_state 4,528 s (30 samples at each of tt and slow), op 4,612 s for 31 runs with 1 us steps, startup 504 s, short 499 s, flow 124 s, noise 92 s, lvlshift 54 s, logic 7 s. With every run of the configuration started at once, each ngspice run takes more CPU than alone (an op run 149 s against 100 to 113 s), and that load is part of the 364 min.
 What holds it: the 80 AC analyses of the stability bench at tt and at fast, each with its own gmin-stepped operating point (direct Newton does not converge from the nodesets there), the 31 op and 62 startup_state transients of the whole circuit with the extracted ladder, which keep their steps for the samples that failed with longer ones, and a power-up for every two-pass bench. The CPU did not fall below the 358 min of the review's run, and the rows, corners, samples and grids are all kept.
+
+## Core loop without its switch lines
+
+The first core-loop run of the model bench (kat_ref without the buffer, tt) read VTAP at 72 mV and a loop that ran with every R1 string open. Its DC sweep included the switch sources of its power-up, whose pwl starts at 0 V, and a pwl source gives its value at time zero in a DC analysis. The core still passed the running-core check, because Q1 and Q2 alone hold dVBE.
+Fix: the DC decks get their own switch sources at a fixed level (model::switchSources with ramp 0), and the power-up keeps the ramped ones.
+
+## Amplifier offset read as dVBE
+
+With VBE taken as VA and dVBE as VA - VE2, the ladder's ratios predicted VTAP 1.1 to 1.6 mV low at tt, codes 7 and 8, over -40 to 125 C. The loop holds VB, not VA, at the tap that sets the current: VA - VB is -85 to -140 uV there, and beta (about 11) carries it into VTAP.
+Fix: the model's VBE is VB and its dVBE is VB - VE2, the voltage across R2. The ratios then give VTAP within 7 uV of the core run at every point (one-off check on the tt run of the model bench).
+
+## Buffer offset counted with its load
+
+The model bench met the 2 mV row at tt with 0.26 mV, but the buffer's offset had been read with the 50 kOhm load on, and the model's output resistance then drew on its own load a second time.
+Fix: the offset is referred to no load (the run's offset plus the output resistance times the load current that the deck measures), which gave 0.19 mV at tt (`signoff sim signoff/katslope.toml model --corner tt`).
+
+## OSDI terminals on one node
+
+The model read 0 V at its output with every unused switch line tied to ground: ngspice 45 gave an OSDI device with several terminals on one node no voltage on them, so no switch weight rose.
+Fix: every switch line of a model deck has a node and a source of its own (benches/model_run.sp says so beside the instance).
+
+## Integer division in the model fit
+
+The first tests of scripts/model_fit.tcl solved a 2 x 2 system with integer entries to a wrong answer and did not find a singular matrix, because Tcl divides integers as integers. The bench itself fitted doubles and was not affected.
+Fix: the solver takes every entry as a double; tests/model_fit.test keeps integer systems with known answers.
