@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/kat_*.tcl))
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout test unit signoff rules sweep-plot taps resistors choice crossings clean
+.PHONY: all netlists layout test unit signoff rules sweep-plot taps resistors choice crossings psrr-paths clean
 
 all: netlists sweep-plot
 
@@ -117,6 +117,10 @@ choice: netlists
 crossings: netlists layout $(SIM_EXTRACTED)
 	signoff sim signoff/crossings/katslope.toml startup lvlshift buffer core_mismatch stability --corner slow,fast_low --samples 0
 	signoff sim signoff/crossings/katslope.toml sweep --corner fast_low,hbt_wcs_res_bcs,hbt_bcs_res_wcs --samples 0
+
+# Supply rejection broken into its paths at codes 0 and 15, outside CI
+psrr-paths: netlists layout $(SIM_EXTRACTED)
+	signoff sim signoff/design/katslope.toml psrr_paths --corner $(or $(CORNER),tt) --samples 0
 
 clean:
 	rm -rf build
