@@ -16,7 +16,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/kat_*.tc
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists schematic-equivalence layout test unit signoff rules sweep-plot taps resistors choice crossings clean \
-	plots slope-plot deviation-plot margin-plot startup-plot noise-plot layout-pictures model-sweep symbol-picture
+	plots slope-plot deviation-plot margin-plot startup-plot noise-plot layout-pictures model-sweep symbol-picture psrr-paths
 
 all: netlists sweep-plot
 
@@ -180,6 +180,10 @@ choice: netlists
 crossings: netlists layout $(SIM_EXTRACTED)
 	signoff sim signoff/crossings/katslope.toml startup lvlshift buffer core_mismatch stability --corner slow,fast_low --samples 0
 	signoff sim signoff/crossings/katslope.toml sweep --corner fast_low,hbt_wcs_res_bcs,hbt_bcs_res_wcs --samples 0
+
+# Supply rejection broken into its paths at codes 0 and 15, outside CI
+psrr-paths: netlists layout $(SIM_EXTRACTED)
+	signoff sim signoff/design/katslope.toml psrr_paths --corner $(or $(CORNER),tt) --samples 0
 
 clean:
 	rm -rf build
