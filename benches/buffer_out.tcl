@@ -13,11 +13,7 @@ namespace eval bufferOut {
 
 proc bufferOut::main {} {
     variable code
-    set folder [model::environment SIGNOFF_DIR]
-    set header [model::environment SIGNOFF_HEADER]
-    set netlist [model::environment SIGNOFF_NETLIST]
-    set temperature [model::environment SIGNOFF_TEMP]
-    measure::checkNumber $temperature SIGNOFF_TEMP
+    lassign [twopass::context] folder header netlist temperature
     set start [expr {5 * floor($temperature / 5.0 + 0.5)}]
 
     set deck core_code$code/[model::writeDeck [file join $folder core_code$code] model_core_powerup $header $netlist \

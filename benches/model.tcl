@@ -245,20 +245,8 @@ proc model::extract {folder header netlist ladderCodes coreCodes temperature job
 
 proc model::main {arguments} {
     variable root
-    set codes {7 8}
-    set jobs 4
-    foreach {option value} $arguments {
-        switch -- $option {
-            -codes { set codes $value }
-            -jobs { set jobs $value }
-            default { fail "unknown option $option" }
-        }
-    }
-    set folder [environment SIGNOFF_DIR]
-    set header [environment SIGNOFF_HEADER]
-    set netlist [environment SIGNOFF_NETLIST]
-    set temperature [environment SIGNOFF_TEMP]
-    measure::checkNumber $temperature SIGNOFF_TEMP
+    lassign [twopass::options $arguments {7 8} 4] codes jobs
+    lassign [twopass::context] folder header netlist temperature
     set start [expr {5 * floor($temperature / 5.0 + 0.5)}]
     set osdi [file join $root build model kat_ref.osdi]
     if {![file isfile $osdi]} { fail "no compiled model $osdi (make build/model/kat_ref.osdi)" }

@@ -111,21 +111,8 @@ proc psrrPaths::splitCore {netlist} {
 
 proc psrrPaths::main {arguments} {
     variable root
-    set codes {0 15}
-    set jobs 1
-    foreach {option value} $arguments {
-        switch -- $option {
-            -codes { set codes $value }
-            -jobs { set jobs $value }
-            default { fail "unknown option $option" }
-        }
-    }
-    if {![string is integer -strict $jobs] || $jobs < 1} { fail "-jobs '$jobs' is not a positive count" }
-    set folder [environment SIGNOFF_DIR]
-    set header [environment SIGNOFF_HEADER]
-    set netlist [environment SIGNOFF_NETLIST]
-    set temperature [environment SIGNOFF_TEMP]
-    if {![string is double -strict $temperature]} { fail "SIGNOFF_TEMP '$temperature' is not a number" }
+    lassign [twopass::options $arguments {0 15} 1] codes jobs
+    lassign [twopass::context] folder header netlist temperature
 
     writeText [file join $folder kat_core_split.spice] [splitCore $netlist]
 

@@ -74,6 +74,26 @@ proc twopass::runSpices {folder decks jobs} {
     if {$status} { fail "ngspice failed on one of $decks ($message)" }
 }
 
+# -codes and -jobs of a command bench, with their defaults.
+proc twopass::options {arguments codes jobs} {
+    foreach {option value} $arguments {
+        switch -- $option {
+            -codes { set codes $value }
+            -jobs { set jobs $value }
+            default { fail "unknown option $option" }
+        }
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} { fail "-jobs '$jobs' is not a positive count" }
+    return [list $codes $jobs]
+}
+
+# The run folder, corner header, cells and temperature that signoff gives a command.
+proc twopass::context {} {
+    set temperature [environment SIGNOFF_TEMP]
+    if {![string is double -strict $temperature]} { fail "SIGNOFF_TEMP '$temperature' is not a number" }
+    return [list [environment SIGNOFF_DIR] [environment SIGNOFF_HEADER] [environment SIGNOFF_NETLIST] $temperature]
+}
+
 # PASS 1: POWER-UP
 
 proc twopass::codeSources {codes} {
@@ -255,21 +275,8 @@ proc twopass::main {arguments} {
     variable root
     set bench [lindex $arguments 0]
     if {$bench eq "" || ![file isfile [file join $root benches $bench.sp]]} { fail "no bench deck benches/$bench.sp" }
-    set codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
-    set jobs 1
-    foreach {option value} [lrange $arguments 1 end] {
-        switch -- $option {
-            -codes { set codes $value }
-            -jobs { set jobs $value }
-            default { fail "unknown option $option" }
-        }
-    }
-    if {![string is integer -strict $jobs] || $jobs < 1} { fail "-jobs '$jobs' is not a positive count" }
-    set folder [environment SIGNOFF_DIR]
-    set header [environment SIGNOFF_HEADER]
-    set netlist [environment SIGNOFF_NETLIST]
-    set temperature [environment SIGNOFF_TEMP]
-    if {![string is double -strict $temperature]} { fail "SIGNOFF_TEMP '$temperature' is not a number" }
+    lassign [options [lrange $arguments 1 end] {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} 1] codes jobs
+    lassign [context] folder header netlist temperature
 
     # only nets that KLU can clamp, see scripts/netlist.tcl
     set circuit [netlist::read [list $netlist [file join $root spice katslope.spice]]]
