@@ -16,7 +16,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/kat_*.tc
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists schematic-equivalence layout test unit signoff rules sweep-plot taps resistors choice crossings clean \
-	plots slope-plot deviation-plot margin-plot startup-plot noise-plot layout-pictures model-sweep symbol-picture psrr-paths
+	plots slope-plot deviation-plot margin-plot startup-plot noise-plot layout-pictures model-sweep symbol-picture psrr-paths datasheet-rows
 
 all: netlists sweep-plot
 
@@ -118,11 +118,14 @@ sweep-plot: netlists layout $(SIM_EXTRACTED)
 # DATASHEET PLOTS
 # RUN is the spec folder of a katslope sign-off run, for example
 # build/signoff/katslope/spec, and RUN_NAME names that run in every plot
-# (RUN_NAME="CI run of 7badd8d"). The noise plot reads noise_density.txt,
-# which benches/noise.sp does not write yet, so it fails and comes last.
+# (RUN_NAME="CI run of 7badd8d"). datasheet-rows writes the rows table of
+# doc/datasheet.md from the same run.
 PLOT := tclsh scripts/plots.tcl
 
 plots: slope-plot deviation-plot margin-plot startup-plot noise-plot
+
+datasheet-rows:
+	tclsh scripts/datasheet_rows.tcl "$(RUN)" "$(RUN_NAME)" doc/datasheet.md
 
 slope-plot:
 	$(PLOT) slope "$(RUN)" "$(RUN_NAME)" doc/slope_vs_code.png

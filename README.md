@@ -39,6 +39,8 @@ Every resistor is a whole number of one rsil unit, so only ratios of identical u
 | RST_N | input | VDDD | low selects code 0 |
 | VOUT | output | VDDA | reference output, drives 10 pF and 50 kOhm |
 
+The datasheet (doc/datasheet.md) is written for a chip team that integrates katslope: its function and modes, operating conditions, every row at each corner with its source and run, the area, the supply current by block, the chip model, and what is not verified. xschem/katslope.sym places katslope in a schematic, and spice/katslope_model.spice with model/kat_ref.va stands in for its transistors in chip-level runs.
+
 ## Results
 
 kat_core, kat_amp and kat_ladder are drawn in Magic Tcl (layout/), and each is clean in the kit's KLayout DRC deck and matches its schematic in netgen LVS under its own signoff configuration. Every whole-circuit bench simulates these three blocks from their extracted layouts (capacitance only) and the start-up circuit, buffer, level shifters and decoder from their schematics. The figures below are from the clean-clone run of `.ci/run` (`make test`) on commit 7badd8d, with an empty HOME on 8 cores, which took 48 min 33 s and 364 min of CPU (user plus sys) and ended in SIGNOFF OPEN for katslope (55 of 56 items, model_agreement open) and SIGNOFF PASS for the three block configurations. signoff's own table says "on the schematic" for every whole-circuit row, because four blocks have no layout; "extracted" below means kat_core, kat_amp and kat_ladder extracted and the rest schematic. No log of a judged whole-circuit run in it holds "Transient op started".
@@ -118,9 +120,12 @@ The leaf cells are xschem schematics in xschem/ (kat_ladder.sch is typed out by 
 | `make resistors`, `make choice` | the resistor benches of doc/port_notes.md |
 | `make crossings` | runs each block's shortest bench at the crossings of signoff/crossings/corners.toml (slow and cold, fast and hot at 3.0 V, hbt against res), outside CI; doc/crossings.md holds what they gave |
 | `make psrr-paths` | breaks the rejection of VDDA at 1 kHz into its paths at codes 0 and 15 (signoff/design/katslope.toml, outside CI; CORNER=slow for the slow corner); doc/psrr_paths.md holds what it gave |
+| `make model-sweep` | the model's long record outside CI: block runs at typical, then every code of the model on a 1 C grid, each code's slope and line deviation, and doc/model_sweep.png |
+| `make plots RUN=... RUN_NAME=...`, `make datasheet-rows RUN=... RUN_NAME=...` | draw the datasheet's plots and write its rows table from the spec folder of a sign-off run (for example build/signoff/katslope/spec of a CI run), naming the run |
+| `make layout-pictures`, `make symbol-picture` | the pictures of each drawn layout and of the top-level symbol (the symbol's needs ImageMagick) |
 | `make rules` | measures latch-up rule LU.b and the wide-line spacing rules on every build/layout/*.gds with layout/rules.py, in the top cell named after the file |
 
-`make test` is the test command. A whole run took 48 min 33 s on 8 cores in the run above, and .ci/run installs what the build needs from Debian (tcl, tcllib, gnuplot-nox) and calls it. The rule script's tests need the klayout module of /opt/eda/bin/python3, which the machine image provides.
+`make test` is the test command. A whole run took 48 min 33 s on 8 cores in the run above, and .ci/run installs what the build needs from Debian (tcl, tcllib, gnuplot-nox), checks for the tools of the machine image (ngspice, OpenVAF, xschem, Magic, netgen, Yosys, Icarus, OpenROAD, KLayout, signoff) and calls it. The rule script's tests need the klayout module of /opt/eda/bin/python3, which the machine image provides.
 
 ## Sign-off
 

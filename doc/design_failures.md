@@ -254,7 +254,7 @@ Fix: the gmin stepping of "Every operating point by gmin stepping" (itl2=20, gmi
 ## PSRR operating point at tt, code 13
 
 In the clean-clone CI run of commit 7badd8d the psrr bench at tt found no operating point at code 13 from its nodesets, by Newton, gmin or source stepping, with itl2=20 and gminfactor=100 (see "Every operating point by gmin stepping"). The same code had converged by gmin stepping with ngspice's default itl2 and gminfactor before the buffer's redesign. The stretch row psrr_stretch therefore has no value at tt; it gates nothing and stands in signoff/pending.
-Not mended yet: the next step is a run of this code alone with the default gmin stepping and with the buffer's new nodes in the nodesets, before the path that sets PSRR is broken down.
+Not mended: code 13 at tt was not rerun. The paths that set PSRR were broken down since (the PSRR paths note, at codes 0 and 15), and the stretch row stays unmet at every corner where it has a value.
 
 ## CPU of CI
 
