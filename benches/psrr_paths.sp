@@ -1,4 +1,5 @@
 katslope psrr paths: VDDA to VOUT at 1 kHz, one supply source for each block
+.include spice/katslope.spice
 * benches/psrr_paths.tcl sets code, includes the nodesets of its power-up and
 * writes kat_core_split, kat_core with its VDD split between the legs of VA,
 * VB and IR3 (mirror), the two bias outputs and the cascode bias.
@@ -10,25 +11,9 @@ katslope psrr paths: VDDA to VOUT at 1 kHz, one supply source for each block
 .subckt psrr_loops VDDA_MIRROR VDDA_IBA VDDA_IBB VDDA_BIAS VDDA_REST
 + VDDA_AMP VDDA_START VDDA_BUFFER VDDA_SHIFT
 + VDDD VSS CODE[3] CODE[2] CODE[1] CODE[0] RST_N VOUT AMPOUT VG FB
-Xdecode VDDD VSS RST_N CODE[3] CODE[2] CODE[1] CODE[0]
-+ SEL15 SEL14 SEL13 SEL12 SEL11 SEL10 SEL9 SEL8
-+ SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 SEL0 kat_decode
-Xshift0 VDDD VDDA_SHIFT VSS SEL0 SW0 kat_lvlshift_on
-Xshift1 VDDD VDDA_SHIFT VSS SEL1 SW1 kat_lvlshift
-Xshift2 VDDD VDDA_SHIFT VSS SEL2 SW2 kat_lvlshift
-Xshift3 VDDD VDDA_SHIFT VSS SEL3 SW3 kat_lvlshift
-Xshift4 VDDD VDDA_SHIFT VSS SEL4 SW4 kat_lvlshift
-Xshift5 VDDD VDDA_SHIFT VSS SEL5 SW5 kat_lvlshift
-Xshift6 VDDD VDDA_SHIFT VSS SEL6 SW6 kat_lvlshift
-Xshift7 VDDD VDDA_SHIFT VSS SEL7 SW7 kat_lvlshift
-Xshift8 VDDD VDDA_SHIFT VSS SEL8 SW8 kat_lvlshift
-Xshift9 VDDD VDDA_SHIFT VSS SEL9 SW9 kat_lvlshift
-Xshift10 VDDD VDDA_SHIFT VSS SEL10 SW10 kat_lvlshift
-Xshift11 VDDD VDDA_SHIFT VSS SEL11 SW11 kat_lvlshift
-Xshift12 VDDD VDDA_SHIFT VSS SEL12 SW12 kat_lvlshift
-Xshift13 VDDD VDDA_SHIFT VSS SEL13 SW13 kat_lvlshift
-Xshift14 VDDD VDDA_SHIFT VSS SEL14 SW14 kat_lvlshift
-Xshift15 VDDD VDDA_SHIFT VSS SEL15 SW15 kat_lvlshift
+Xcontrol VDDA_SHIFT VDDD VSS CODE[3] CODE[2] CODE[1] CODE[0] RST_N
++ SW15 SW14 SW13 SW12 SW11 SW10 SW9 SW8
++ SW7 SW6 SW5 SW4 SW3 SW2 SW1 SW0 katslope_control
 Xref VDDA_MIRROR VDDA_IBA VDDA_IBB VDDA_BIAS VDDA_REST VDDA_AMP VDDA_START
 + VSS AMPOUT VG VA VB VTAP IBB
 + SW15 SW14 SW13 SW12 SW11 SW10 SW9 SW8
