@@ -26,7 +26,7 @@ benches/psrr_paths.sp runs at codes 0 and 15 under benches/psrr_paths.tcl, which
 
 ## Breakdown
 
-The table gives the transfer from VDDA to VOUT at 1 kHz and each path's share of the total. The tt columns come from `make psrr-paths` and the slow columns from `make psrr-paths CORNER=slow`, both on commit b9afce2, with kat_core, kat_amp and kat_ladder extracted and the other blocks from their schematics. `make psrr-paths` on commit d877e3c printed every tt figure again to the last digit.
+The table gives the transfer from VDDA to VOUT at 1 kHz and each path's share of the total. The tt columns come from `make psrr-paths` and the slow columns from `make psrr-paths CORNER=slow`, both on commit b9afce2, with kat_core, kat_amp and kat_ladder extracted and the other blocks from their schematics. `make psrr-paths` on commit d877e3c printed every tt figure again to the last digit, and so did it on commit 70c8228, after the decoder and the level shifters moved into a subcircuit of their own (katslope_control) that the bench now instantiates.
 
 | path | tt, code 0 | tt, code 15 | slow, code 0 | slow, code 15 |
 |---|---|---|---|---|
