@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of katslope was read against the specification before any circuit was drawn, by reviewers who had no part in it, and the plan was then changed. A second reading of the plan added one case on how the mismatch rows are judged, a reading of the whole circuit at every corner added rows 12 to 15, and a reading of main after the blocks were drawn, with the work that followed it, added rows 16 to 23. The table keeps each failing case, the fix, and the test or run that covers it, with its result where it has run. A figure in rows 1 to 15 comes from the clean-clone CI run of ``make test`` on commit f7bce94 unless it says otherwise, and rows 16 to 23 name the clean-clone CI run of commit 7badd8d. In both runs every whole-circuit bench simulated kat_core, kat_amp and kat_ladder from their extracted layouts (capacitance only) and the other blocks from their schematics. The other figures come from ``signoff sim signoff/katslope.toml BENCH --corner CORNER`` or from the make target named, on the schematics of every block.
+The plan of katslope was read against the specification before any circuit was drawn, by reviewers who had no part in it, and the plan was then changed. A second reading of the plan added one case on how the mismatch rows are judged, a reading of the whole circuit at every corner added rows 12 to 15, a reading of main after the blocks were drawn, with the work that followed it, added rows 16 to 23, and the findings of the reading after the first whole circuit that concern the chip model and the datasheet are rows 24 to 27. The table keeps each failing case, the fix, and the test or run that covers it, with its result where it has run. A figure in rows 1 to 15 comes from the clean-clone CI run of ``make test`` on commit f7bce94 unless it says otherwise, rows 16 to 23 name the clean-clone CI run of commit 7badd8d, and rows 24 to 27 the clean-clone CI run of commit 988a59a, which repeated every figure of rows 16 to 23. In both runs every whole-circuit bench simulated kat_core, kat_amp and kat_ladder from their extracted layouts (capacitance only) and the other blocks from their schematics. The other figures come from ``signoff sim signoff/katslope.toml BENCH --corner CORNER`` or from the make target named, on the schematics of every block.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ The plan of katslope was read against the specification before any circuit was d
      - The pending list could take any item that fails, so a buffer that lost its margin on the specified load could stand there while CI printed SIGNOFF OPEN.
      - serious
      - signoff/pending holds only the model row, the model fault, the datasheet and the PSRR stretch row; every other row must be met.
-     - Clean-clone CI run of 7badd8d: signoff/pending holds model_agreement, fault_circuit_model, datasheet and psrr_stretch, and katslope fails only model_agreement (55 of 56 items).
+     - Clean-clone CI run of 7badd8d: signoff/pending holds model_agreement, fault_circuit_model, datasheet and psrr_stretch, and katslope fails only model_agreement (55 of 56 items). Clean-clone CI run of 988a59a: signoff/pending holds psrr_stretch alone, and katslope ends in SIGNOFF PASS with 57 of 57 rows.
    * - 21
      - A power-up for each code repeats the slow supply ramp sixteen times, and operating points for the op bench need nodesets from a power-up as long as the transient they replace or from another sample's state, while the supply-current row reads a settled transient.
      - serious
@@ -127,3 +127,23 @@ The plan of katslope was read against the specification before any circuit was d
      - serious
      - The buffer's own supply current and its output current are read as their largest values from 200 ns after each short closes, for shorts to VSS and to VDDA on the lightest and the heaviest load, and the post script fails on a current that turns twice by more than 2 % of its peak.
      - tests/short.test (window, largest value, turns, ringing, recovery, each with known answers, both orders and garbled input): passes. short bench: no current turned twice by more than 2 % of its peak at any corner, and the rows of row 19 are met (clean-clone CI run of 7badd8d).
+   * - 24
+     - The model fault first suggested (one Q2 unit left out, or R2 one unit short) sits in kat_core, which is drawn, so it is a layout slip that LVS catches, and one missing Q2 unit moves the slope by about 0.013 mV/C, which no row catches.
+     - serious
+     - The model fault is a slip in kat_buffer, which stays schematic: the output device M9 drawn at a quarter of its width (tests/faults/buffer_output_quarter.patch). It moves the output resistance that the model takes, which the project row buffer_output_resistance (10 Ohm, the largest over -40 to 125 C) holds on the short bench buffer_out.
+     - buffer_out: 3.59, 2.82 and 5.46 Ohm at tt, slow and fast, met; the fault is caught (faults 3 of 3 in the clean-clone CI run of 988a59a). With the patch applied by hand, buffer_out read 24,069 Ohm at tt (one-off run), because the current limit falls below the load.
+   * - 25
+     - The model had CODE pins while the logic bench was to drive it from the decoder and the level shifters, whose outputs are SW[15:0]; and its parameters would have been typed in or shared between benches.
+     - serious
+     - The model takes SW[15:0], and spice/katslope_model.spice puts the decoder's gates and the level shifters (katslope_control, shared with the product's top level) in front of it. The logic bench takes the model's parameters from block runs of its own at tt.
+     - logic bench through the model at tt: every code's slope within 0.0024 mV/C of 0.5 + 0.1 x code, VOUT at 27 C within 0.9971 to 1.0025 V, and RST_N low with code 15 equal to code 0 (0.000 mV), so model_mismatches 0 and logic_bench 0, met (clean-clone CI run of 988a59a).
+   * - 26
+     - A model fitted to the whole-circuit sweep agrees with it within its own line deviation, so even a straight line would meet the 2 mV row.
+     - serious
+     - Every parameter comes from block runs at the bench's corner: alpha and beta of each code from kat_ladder alone, R2 from kat_core alone, VBE(T) and dVBE(T) from the core loop without the buffer, and the buffer's offset, gain and output resistance from kat_buffer alone. The whole-circuit sweep of codes 7 and 8 is only the reference.
+     - model bench, model_agreement (2 mV): 0.189, 0.208 and 0.198 mV at tt, slow and fast, met. tests/model_fit.test (fits with known answers, a doubled curvature, signs, unequal lengths and garbled values): passes.
+   * - 27
+     - The datasheet and the model work still asked for a buffer range of open to 50 kOhm and 0 to 10 pF and for CI under 30 minutes, against the range the rows check and a CI that already fills 30 minutes.
+     - serious
+     - The datasheet states the range and the limit that the rows check (open to 25 kOhm, 0 to 20 pF, the short rows), and the model and logic benches may add at most 5 minutes to CI.
+     - doc/datasheet.md, operating conditions and rows table from the clean-clone CI run of 988a59a. That run took 42 min 54 s, against 48 min 33 s for the run of 7badd8d without the new benches; they ran for 2 to 5 minutes each beside the others (README, CI time).

@@ -21,7 +21,7 @@ namespace eval datasheet {
         buffer "transistors, blocks extracted" short "transistors, blocks extracted"
         model "model against transistors" lvlshift "transistors, schematic"
         resistors "kit resistor models" logic "RTL, gates and model" flow "routed decoder"
-        model.rout_ohm "transistors, kat_buffer alone"
+        buffer_out "transistors, kat_buffer alone"
     }
 }
 
@@ -124,7 +124,6 @@ proc datasheet::table {rows values runName} {
     foreach row $rows {
         set name [dict get $row name]
         set bench [lindex [split [dict get $row figure] .] 0]
-        if {[dict exists $sources [dict get $row figure]]} { set bench [dict get $row figure] }
         if {![dict exists $sources $bench]} { error "row $name: no source known for bench $bench" }
         set entries [expr {[dict exists $values $name] ? [dict get $values $name] : {}}]
         set cells {}

@@ -14,6 +14,6 @@ about = "largest output current"
 
 [[spec]]
 name = "buffer_output_resistance"
-figure = "model.rout_ohm"
+figure = "buffer_out.rout_ohm"
 max = 10
 unit = "Ohm"

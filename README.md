@@ -43,7 +43,7 @@ The datasheet (doc/datasheet.md) is written for a chip team that integrates kats
 
 ## Results
 
-kat_core, kat_amp and kat_ladder are drawn in Magic Tcl (layout/), and each is clean in the kit's KLayout DRC deck and matches its schematic in netgen LVS under its own signoff configuration. Every whole-circuit bench simulates these three blocks from their extracted layouts (capacitance only) and the start-up circuit, buffer, level shifters and decoder from their schematics. The figures below are from the clean-clone run of `.ci/run` (`make test`) on commit 7badd8d, with an empty HOME on 8 cores, which took 48 min 33 s and 364 min of CPU (user plus sys) and ended in SIGNOFF OPEN for katslope (55 of 56 items, model_agreement open) and SIGNOFF PASS for the three block configurations. signoff's own table says "on the schematic" for every whole-circuit row, because four blocks have no layout; "extracted" below means kat_core, kat_amp and kat_ladder extracted and the rest schematic. No log of a judged whole-circuit run in it holds "Transient op started".
+kat_core, kat_amp and kat_ladder are drawn in Magic Tcl (layout/), and each is clean in the kit's KLayout DRC deck and matches its schematic in netgen LVS under its own signoff configuration. Every whole-circuit bench simulates these three blocks from their extracted layouts (capacitance only) and the start-up circuit, buffer, level shifters and decoder from their schematics. The figures below are from the clean-clone run of `.ci/run` (`make test`) on commit 988a59a, with an empty HOME on 8 cores, which took 42 min 54 s and 320 min of CPU (user plus sys) and ended in SIGNOFF PASS for katslope (57 of 57 rows, 3 of 3 planted faults caught) and for the three block configurations. signoff's own table says "on the schematic" for every whole-circuit row, because four blocks have no layout; "extracted" below means kat_core, kat_amp and kat_ladder extracted and the rest schematic. No log of a judged whole-circuit run in it holds "Transient op started".
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -58,11 +58,11 @@ kat_core, kat_amp and kat_ladder are drawn in Magic Tcl (layout/), and each is c
 | start-up settling after a 10 us ramp, worst of -40/27/125 C (startup) | 20 us | 10.7 | 12.2 | 8.4 | extracted |
 | output noise, code 15, 1 Hz to 1 MHz (noise) | 250 uVrms at slow | | 166.0 | | extracted |
 | PSRR at 1 kHz, worst code (psrr) | 45 dB, stretch | no value (code 13) | 35.6 | 35.0 | extracted, missed |
-| model against transistors (model) | 2 mV | not built | | | |
-| decoder bench and reset test (logic) | 0 | 0 and 0 | | | RTL and gates |
+| model against transistors, codes 7 and 8, -40 to 125 C (model) | 2 mV | 0.189 | 0.208 | 0.198 | model against extracted |
+| decoder bench, reset test and the 16 codes through the model (logic) | 0 | 0 and 0 | | | RTL, gates and model |
 | decoder flow: violations, slack (flow) | 0, 0 ns | 0, 0.162 ns | | | routed decoder |
 
-At tt the psrr bench lost code 13: its operating point failed Newton, gmin and source stepping (doc/design_failures.md, "PSRR operating point at tt, code 13"). The row is a stretch row and gates nothing, and it stands in signoff/pending.
+At tt the psrr bench lost code 13: its operating point failed Newton, gmin and source stepping (doc/design_failures.md, "PSRR operating point at tt, code 13"). The row is a stretch row and gates nothing, and it stands in signoff/pending. doc/psrr_paths.md breaks the rejection into its paths: the core mirror's sets it.
 
 The project's own rows, from the same run:
 
@@ -79,6 +79,7 @@ The project's own rows, from the same run:
 | recovery after VDDA 3.0 to 1.0 to 3.0 V (brownout) | 20 us | 6.1 | 1.8 | | extracted |
 | VDDD held at 0 for 100 us (vddd_late) | one SW line high, VOUT within 1 % | 1 line, 0 % | | | extracted |
 | buffer gain error over 0.75 to 1.32 V at 3.0 V (buffer) | 0.1 % | | 0.0015 | 0.0032 | extracted |
+| buffer output resistance, 20 to 40 uA of load, worst of -40 to 125 C (buffer_out) | 10 Ohm | 3.59 | 2.82 | 5.46 | schematic |
 | level-shifter wake state and delay (lvlshift) | wake 1, 10 ns | 1, 2.66 | 1, 2.85 | 1, 2.73 | schematic |
 | resistor models keep TC and noise (resistors) | see signoff/katslope.toml | met | | | unit resistors |
 
@@ -92,9 +93,9 @@ The drawn blocks, each from its own configuration in the same run (extracted, ca
 | kat_amp | 16,108 | 402 | phase margin as a follower, 58 deg | 71.8 | 80.6 | 61.2 | 8.75 um | 1.00 / 0.13 um |
 | kat_ladder | 62,346 | 9,765 | R3 tap over R1a at code 8, 0.5900 to 0.5914 | 0.59066 | 0.59080 | 0.59078 | 0.78 um | 0.31 um / no neighbour |
 
-The planted layout fault (one Q2 unit left off the E2 wire, tests/faults/kat_core_q2_open.patch) is caught by LVS, and the two planted circuit faults of signoff/katslope.toml by their rows, in the same run.
+The planted layout fault (one Q2 unit left off the E2 wire, tests/faults/kat_core_q2_open.patch) is caught by LVS, and the planted faults of signoff/katslope.toml by their rows, in the same run: the decoder swap (logic_bench), the bit-0 shifter that does not wake (vddd_late_switches) and the buffer's output device drawn at a quarter of its width (buffer_output_resistance, whose figure it moves from 3.6 Ohm to 24 kOhm at tt, because the current limit then falls below the load).
 
-The typical sweep of every code (doc/vout_vs_temperature.png, drawn by scripts/plot_sweep.tcl from the sweep at tt of the CI run of e848783, kat_core, kat_amp and kat_ladder extracted):
+The typical sweep of every code (doc/vout_vs_temperature.png, drawn by scripts/plot_sweep.tcl from the sweep at tt of the CI run of 988a59a, kat_core, kat_amp and kat_ladder extracted):
 
 ![VOUT against temperature, codes 0 to 15, typical, core, amplifier and ladder extracted](doc/vout_vs_temperature.png)
 
@@ -104,7 +105,7 @@ For the whole circuit, make writes two copies of signoff's extraction: kat_core 
 
 Budget notes. The amplifier draws about 39 uA against its 15 uA share, and the buffer, with its fixed sink of 1.5 IB, about 14 uA more than the 27 uA it drew before (the whole circuit went from 115.3 to 129.5 uA against the 160 uA limit). The three drawn blocks take 96,048 um2, over the 0.04 mm2 target for the core, amplifier and ladder, mostly in the rsil ladder (62,346 um2).
 
-CI time. The run above took 48 min 33 s of wall time and 364 min of CPU (user plus sys of `.ci/run`, with signoff's runs sharing the 8 cores), against the 30 minute aim and a CPU target of 180 min; the katslope configuration took 2,783 s of it for its rows and 39 s for its faults. Three recorded attempts (doc/design_failures.md, "CPU of CI") did not reach 180 min. What holds it is the number of whole-circuit operating points: at tt and fast no AC operating point converges by direct Newton from its nodesets, so each of the 80 AC analyses of the stability bench at those corners (four a code and eight more over the buffer's loads at codes 0 and 15) pays for its own gmin stepping, and the 31 op runs and 60 startup_state runs each integrate the whole circuit with the extracted ladder. The benches no longer share power-ups, which adds one power-up to every two-pass bench.
+CI time. The run above took 42 min 54 s of wall time and 320 min of CPU (user plus sys of `.ci/run`, with signoff's runs sharing the 8 cores), against the 30 minute aim and a CPU target of 180 min; the katslope configuration took 2,422 s of it for its rows and 73 s for its three faults. The model, logic and buffer_out benches are new in this run. They ran beside the others between 15:11 and 15:20 of the run's 14:50 to 15:33, for 315, 212 and 217 s of wall time (model at tt, slow and fast), 146 s (logic, with its block runs and the 16 codes through the model) and 58 to 91 s (buffer_out), and the buffer fault reran buffer_out alone. Run alone at tt, the model bench took 4.3 min of CPU and the logic bench 1.7 min, so the three benches at every corner take about 18 min of CPU, or about 2.3 min of the 8 cores. The whole run took 5 min 39 s less wall time than the clean-clone run of commit 7badd8d without them, so they added no wall time that the run shows. Three recorded attempts (doc/design_failures.md, "CPU of CI") did not bring the CPU to 180 min. What holds it is the number of whole-circuit operating points: at tt and fast no AC operating point converges by direct Newton from its nodesets, so each of the 80 AC analyses of the stability bench at those corners (four a code and eight more over the buffer's loads at codes 0 and 15) pays for its own gmin stepping, and the 31 op runs and 60 startup_state runs each integrate the whole circuit with the extracted ladder. Every two-pass bench runs its own power-up.
 
 ## Using the repository
 
@@ -125,7 +126,7 @@ The leaf cells are xschem schematics in xschem/ (kat_ladder.sch is typed out by 
 | `make layout-pictures`, `make symbol-picture` | the pictures of each drawn layout and of the top-level symbol (the symbol's needs ImageMagick) |
 | `make rules` | measures latch-up rule LU.b and the wide-line spacing rules on every build/layout/*.gds with layout/rules.py, in the top cell named after the file |
 
-`make test` is the test command. A whole run took 48 min 33 s on 8 cores in the run above, and .ci/run installs what the build needs from Debian (tcl, tcllib, gnuplot-nox), checks for the tools of the machine image (ngspice, OpenVAF, xschem, Magic, netgen, Yosys, Icarus, OpenROAD, KLayout, signoff) and calls it. The rule script's tests need the klayout module of /opt/eda/bin/python3, which the machine image provides.
+`make test` is the test command. A whole run took 42 min 54 s on 8 cores in the run above, and .ci/run installs what the build needs from Debian (tcl, tcllib, gnuplot-nox), checks for the tools of the machine image (ngspice, OpenVAF, xschem, Magic, netgen, Yosys, Icarus, OpenROAD, KLayout, signoff) and calls it. The rule script's tests need the klayout module of /opt/eda/bin/python3, which the machine image provides.
 
 ## Sign-off
 

@@ -254,7 +254,7 @@ Fix: the gmin stepping of "Every operating point by gmin stepping" (itl2=20, gmi
 ## PSRR operating point at tt, code 13
 
 In the clean-clone CI run of commit 7badd8d the psrr bench at tt found no operating point at code 13 from its nodesets, by Newton, gmin or source stepping, with itl2=20 and gminfactor=100 (see "Every operating point by gmin stepping"). The same code had converged by gmin stepping with ngspice's default itl2 and gminfactor before the buffer's redesign. The stretch row psrr_stretch therefore has no value at tt; it gates nothing and stands in signoff/pending.
-Not mended: code 13 at tt was not rerun. The paths that set PSRR were broken down since (the PSRR paths note, at codes 0 and 15), and the stretch row stays unmet at every corner where it has a value.
+Not mended: code 13 at tt failed the same way in the clean-clone CI run of commit 988a59a and was not run alone. The paths that set PSRR were broken down since (the PSRR paths note, at codes 0 and 15), and the stretch row stays unmet at every corner where it has a value.
 
 ## CPU of CI
 
@@ -293,3 +293,8 @@ Fix: every switch line of a model deck has a node and a source of its own (bench
 
 The first tests of scripts/model_fit.tcl solved a 2 x 2 system with integer entries to a wrong answer and did not find a singular matrix, because Tcl divides integers as integers. The bench itself fitted doubles and was not affected.
 Fix: the solver takes every entry as a double; tests/model_fit.test keeps integer systems with known answers.
+
+## PSRR paths bench after the top level moved
+
+Once the decoder and the level shifters moved into katslope_control, `make psrr-paths` at tt stopped at code 15 with no operating point. The bench's own copy of the top level still placed them directly, so the nodesets of the product's power-up named nets (xdut.xcontrol...) that the copy did not have, and the shifters' latches started from nothing.
+Fix: the copy instantiates katslope_control as the product does; `make psrr-paths` on commit 70c8228 then printed every figure of the earlier runs again.
