@@ -17,7 +17,7 @@ holds 1.00 V at 27 C while its slope changes. Every term is a ratio of one rsil 
 | logic supply absent | VDDD at 0 with VDDA up | code 0: the bit-0 level shifter wakes high and the others low |
 | start-up | VDDA ramps from 0 | within 1 % of final at most 20 us after a 10 us ramp; the start-up circuit acts again after a brown-out |
 
-CODE and RST_N are static levels with no clock. A code change settles through the buffer's input filter, three R3 x CF time constants (under 10 us).
+CODE and RST_N are static levels with no clock. A code change settles through the buffer's input filter, whose time constant R3 x CF is longest at code 15 and 125 C (3.1 us at the slow corner, port notes).
 
 ## Pins
 
