@@ -136,7 +136,7 @@ The rows table takes what signoff recorded. For psrr_stretch it recorded no valu
 
 ## Chip model
 
-model/kat_ref.va is a Verilog-A model of the analog part below the level shifters, for chip-level runs in place of the transistors. OpenVAF compiles it (`make build/model/kat_ref.osdi`), and spice/katslope_model.spice puts the decoder's gates and the level shifters in front of it, so the subcircuit katslope_model has the pins of katslope. It is continuous-time, so it holds for DC, AC and transient runs. It gives VOUT = alpha VBE(T) + beta dVBE(T) behind the buffer's offset and output resistance, where the high switch line selects alpha and beta of its code. Its card (kat_ref_model) is written by the model bench from block runs at each corner: the ladder's ratios from kat_ladder alone, R2 from kat_core alone, VBE(T) and dVBE(T) from the core loop without the buffer, and the buffer's offset, gain and output resistance from kat_buffer alone. It does not model noise, supply rejection, start-up or the loops' dynamics.
+model/kat_ref.va is a Verilog-A model of the analog part below the level shifters, for chip-level runs in place of the transistors. OpenVAF compiles it (`make build/model/kat_ref.osdi`), and spice/katslope_model.spice puts the decoder's gates and the level shifters in front of it, so the subcircuit katslope_model has the pins of katslope. It is continuous-time and static, with no poles, so ngspice evaluates it alike in DC, AC and transient runs, and it stands for the settled output only. It gives VOUT = alpha VBE(T) + beta dVBE(T) behind the buffer's offset and output resistance, where the high switch line selects alpha and beta of its code. Its card (kat_ref_model) is written by the model bench from block runs at each corner: the ladder's ratios from kat_ladder alone, R2 from kat_core alone, VBE(T) and dVBE(T) from the core loop without the buffer, and the buffer's offset, gain and output resistance from kat_buffer alone. It does not model noise, supply rejection, start-up or the loops' dynamics.
 
 Its agreement with the transistors over -40 to 125 C at codes 7 and 8 (row model_agreement, 2 mV) is 0.189 mV at tt, 0.208 mV at slow and 0.198 mV at fast in the clean-clone CI run of commit 988a59a. The parameters of that run at tt:
 
