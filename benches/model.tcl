@@ -258,8 +258,7 @@ proc model::main {arguments} {
     lassign [extract $folder $header $netlist $codes $codes $temperature $jobs [list transistors/powerup.sp]] core buffer
 
     # THE MODEL AND THE TRANSISTORS
-    set circuit [netlist::read [list $netlist [file join $root spice katslope.spice]]]
-    twopass::readPowerUp $transistors $codes [netlist::nodesetNodes $circuit katslope_loops xdut]
+    twopass::readPowerUp $transistors $codes [twopass::nodesetNets $header $netlist]
     set decks {}
     foreach deck [twopass::writeBench $transistors $header $netlist sweep $codes $temperature] {
         lappend decks transistors/$deck

@@ -24,7 +24,7 @@ proc psrrPaths::fail {message} {
 }
 
 # file, environment and simulation helpers of the whole-circuit two-pass driver
-foreach name {environment readText writeText powerUp runBench} {
+foreach name {environment readText writeText powerUp runBench nodesetNets} {
     interp alias {} psrrPaths::$name {} twopass::$name
 }
 
@@ -116,9 +116,7 @@ proc psrrPaths::main {arguments} {
 
     writeText [file join $folder kat_core_split.spice] [splitCore $netlist]
 
-    set circuit [netlist::read [list $netlist [file join $root spice katslope.spice]]]
-    set nodes [netlist::nodesetNodes $circuit katslope_loops xdut]
-    powerUp $folder $header $netlist $codes $nodes
+    powerUp $folder $header $netlist $codes [nodesetNets $header $netlist]
     runBench $folder $header $netlist psrr_paths $codes $temperature $jobs
     runBench $folder $header $netlist psrr $codes $temperature $jobs
 

@@ -271,6 +271,17 @@ proc twopass::writeBench {folder header netlist bench codes temperature} {
     return $decks
 }
 
+# Nets of the whole circuit under xdut that get nodesets. The header brings
+# the kit's standard cells, whose inner nets between the off transistors of a
+# stack are held by leakage alone. Without their nodesets, direct Newton did
+# not converge at codes 0 and 12 of the psrr bench at tt and paid for gmin
+# stepping, which at code 13 failed.
+proc twopass::nodesetNets {header netlist} {
+    variable root
+    set circuit [netlist::read [list $header $netlist [file join $root spice katslope.spice]]]
+    return [netlist::nodesetNodes $circuit katslope_loops xdut]
+}
+
 proc twopass::main {arguments} {
     variable root
     set bench [lindex $arguments 0]
@@ -279,9 +290,7 @@ proc twopass::main {arguments} {
     lassign [context] folder header netlist temperature
 
     # only nets that KLU can clamp, see scripts/netlist.tcl
-    set circuit [netlist::read [list $netlist [file join $root spice katslope.spice]]]
-    set nodes [netlist::nodesetNodes $circuit katslope_loops xdut]
-    powerUp $folder $header $netlist $codes $nodes
+    powerUp $folder $header $netlist $codes [nodesetNets $header $netlist]
     runBench $folder $header $netlist $bench $codes $temperature $jobs
 
     set post [file join $root benches post $bench.tcl]
