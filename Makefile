@@ -16,7 +16,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/kat_*.tc
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists schematic-equivalence layout test unit signoff rules sweep-plot taps resistors choice crossings clean \
-	plots slope-plot deviation-plot margin-plot startup-plot noise-plot layout-pictures model-sweep symbol-picture psrr-paths datasheet-rows
+	plots slope-plot deviation-plot margin-plot startup-plot noise-plot psrr-plot layout-pictures model-sweep symbol-picture psrr-paths datasheet-rows
 
 all: netlists sweep-plot
 
@@ -125,7 +125,7 @@ sweep-plot: netlists layout $(SIM_EXTRACTED)
 # doc/datasheet.md from the same run.
 PLOT := tclsh scripts/plots.tcl
 
-plots: slope-plot deviation-plot margin-plot startup-plot noise-plot
+plots: slope-plot deviation-plot margin-plot startup-plot noise-plot psrr-plot
 
 datasheet-rows:
 	tclsh scripts/datasheet_rows.tcl "$(RUN)" "$(RUN_NAME)" doc/datasheet.md
@@ -144,6 +144,9 @@ startup-plot:
 
 noise-plot:
 	$(PLOT) noise "$(RUN)" "$(RUN_NAME)" doc/noise_density.png
+
+psrr-plot:
+	$(PLOT) psrr "$(RUN)" "$(RUN_NAME)" doc/psrr_vs_frequency.png
 
 # LAYOUT PICTURES
 # Each GDS in build/layout, in the kit's layer colours, named in the caption

@@ -48,5 +48,10 @@ let dvbe = v(xdut.va) - v(xdut.xref.xcore.e2)
 let loop_error = v(xdut.va) - v(xdut.vb)
 echo "code psrr_db dvbe loop_error" > psrr_code{$&code}.txt
 echo "$&code $rejection $&dvbe $&loop_error" >> psrr_code{$&code}.txt
+
+* TRANSFER OVER FREQUENCY
+ac dec 10 10 10meg
+let rejection_db = -db(v(vout) / v(vdda))
+wrdata psrr_spectrum_code{$&code}.txt rejection_db
 .endc
 .end

@@ -3,7 +3,7 @@ package require Tcl 8.6
 namespace eval measure {
     namespace export readTable readSweeps readVectors readVectorSweeps joinSweeps \
         lineFit valueAt largestKink targetSlope sweepFigures settleTime followerError loopGain \
-        stackRuns readLoopGain unityCrossing phaseMargin noiseShares idealDvbe coreRunning cardNf figure
+        stackRuns readLoopGain readRejection unityCrossing phaseMargin noiseShares idealDvbe coreRunning cardNf figure
 
     variable boltzmannOverCharge 8.617333e-5   ;# V/K
     variable codes 16
@@ -715,6 +715,18 @@ proc measure::readLoopGain {voltageFile currentFile} {
         }
     }
     return [dict create frequency $frequencies gain [loopGain $vx $vy $ix $iy]]
+}
+
+# Rejection in dB against frequency, from wrdata of a real AC vector, which
+# must span low to high in rising frequency.
+proc measure::readRejection {file low high} {
+    lassign [readVectors $file {real}] frequencies rejection
+    checkList $frequencies "$file frequency" 2
+    checkIncreasing $frequencies "$file frequency"
+    if {[lindex $frequencies 0] > $low * (1 + 1e-9) || [lindex $frequencies end] < $high * (1 - 1e-9)} {
+        error "$file: spectrum covers [lindex $frequencies 0] to [lindex $frequencies end] Hz, not $low to $high Hz"
+    }
+    list $frequencies $rejection
 }
 
 proc measure::checkSpectrum {frequencies gains} {

@@ -1,5 +1,5 @@
 # Usage: tclsh scripts/plots.tcl PLOT RUN_FOLDER RUN_NAME PNG
-# PLOT is slope, deviation, margin, noise or startup, and RUN_FOLDER is the
+# PLOT is slope, deviation, margin, noise, psrr or startup, and RUN_FOLDER is the
 # spec folder of a katslope sign-off run.
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
@@ -299,6 +299,33 @@ proc plots::noisePlot {run runName png} {
         "plot '$data' using 1:2 with lines lw 1.5 lc rgb '#1f4e9c'"]
 }
 
+proc plots::psrrPlot {run runName png} {
+    variable corners
+    variable colours
+    set folder [workFolder psrr]
+    set curves {}
+    foreach corner $corners {
+        set runFolder [runFolder $run psrr $corner]
+        foreach code {0 15} dash {1 2} {
+            set data [file join $folder ${corner}_code$code.txt]
+            lassign [measure::readRejection [file join $runFolder psrr_spectrum_code$code.txt] 10.0 10e6] frequencies rejection
+            writeRows $data [lmap frequency $frequencies value $rejection {list $frequency $value}]
+            lappend curves "'$data' using 1:2 with lines lw 1.3 dt $dash lc rgb '[dict get $colours $corner]' title '$corner, code $code'"
+        }
+    }
+    draw $folder $png [list \
+        "set title \"[caption "Rejection of VDDA at VOUT, codes 0 and 15" $runName]\"" \
+        "set grid xtics ytics mxtics" \
+        "set logscale x" \
+        "set xrange \[10:1e7\]" \
+        "set xlabel 'frequency (Hz)'" \
+        "set ylabel 'rejection (dB)'" \
+        "set key top right maxrows 3" \
+        "set arrow from 1e3, graph 0 to 1e3, graph 1 nohead dt 3 lc rgb 'gray40'" \
+        "set label '45 dB at 1 kHz' at 1.3e3, 47" \
+        "plot 45 with lines dt 2 lw 1.5 lc rgb 'black' notitle, [join $curves {, }]"]
+}
+
 proc plots::startupPlot {run runName png} {
     variable colours
     variable startupTemperature
@@ -337,7 +364,7 @@ proc plots::startupPlot {run runName png} {
 
 proc plots::main {arguments} {
     if {[llength $arguments] != 4} {
-        error "usage: tclsh scripts/plots.tcl slope|deviation|margin|noise|startup RUN_FOLDER RUN_NAME PNG"
+        error "usage: tclsh scripts/plots.tcl slope|deviation|margin|noise|psrr|startup RUN_FOLDER RUN_NAME PNG"
     }
     lassign $arguments plot run runName png
     if {$run eq {} || $runName eq {}} {
@@ -352,6 +379,7 @@ proc plots::main {arguments} {
         deviation { deviationPlot $run $runName $png }
         margin    { marginPlot $run $runName $png }
         noise     { noisePlot $run $runName $png }
+        psrr      { psrrPlot $run $runName $png }
         startup   { startupPlot $run $runName $png }
         default   { error "unknown plot '$plot'" }
     }

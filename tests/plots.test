@@ -254,6 +254,52 @@ test noise-4 {a negative density fails} -body {
     plots::noiseDensity $file
 } -returnCodes error -match glob -result {*is not positive}
 
+# SUPPLY REJECTION
+
+# Rejection falling by 10 dB a decade from 80 dB at 10 Hz, ten points a decade.
+proc rejectionText {from to} {
+    set text {}
+    for {set i 0} {$i <= 10 * round(log10($to / $from))} {incr i} {
+        append text [wrdataLine [expr {$from * 10.0 ** ($i / 10.0)}] [list [expr {80.0 - 1.0 * $i}]]]
+    }
+    return $text
+}
+
+test psrr-1 {rejection read back in dB at its frequencies, 60 dB at 1 kHz and 20 dB at 10 MHz} -body {
+    set file [file join $scratch psrr1.txt]
+    writeFile $file [rejectionText 10.0 1e7]
+    lassign [measure::readRejection $file 10.0 1e7] frequencies rejection
+    list [llength $frequencies] [near [measure::valueAt $frequencies $rejection 1e3] 60.0 1e-9] \
+        [near [lindex $rejection end] 20.0 1e-9]
+} -result {61 1 1}
+
+test psrr-2 {a spectrum that stops at 1 MHz or starts at 100 Hz fails} -body {
+    set short [file join $scratch psrr2a.txt]
+    writeFile $short [rejectionText 10.0 1e6]
+    set late [file join $scratch psrr2b.txt]
+    writeFile $late [rejectionText 100.0 1e7]
+    list [catch {measure::readRejection $short 10.0 1e7} one] [string match "*not 10.0 to 1e7 Hz*" $one] \
+        [catch {measure::readRejection $late 10.0 1e7} two] [string match "*not 10.0 to 1e7 Hz*" $two]
+} -result {1 1 1 1}
+
+test psrr-3 {a missing or garbled spectrum fails} -body {
+    set garbled [file join $scratch psrr3.txt]
+    writeFile $garbled " 1.0e+01 abc\n 1.0e+02 7.0e+01\n"
+    list [catch {measure::readRejection [file join $scratch psrr_absent.txt] 10.0 1e7}] \
+        [catch {measure::readRejection $garbled 10.0 100.0}]
+} -result {1 1}
+
+test psrr-4 {the psrr plot fails while a corner's run holds no spectrum} -body {
+    set run [file join $scratch psrr_run]
+    foreach corner {tt slow fast} {
+        foreach code {0 15} {
+            writeFile [file join $run psrr $corner psrr_spectrum_code$code.txt] [rejectionText 10.0 1e7]
+        }
+    }
+    file delete [file join $run psrr fast psrr_spectrum_code15.txt]
+    list [catch {plots::psrrPlot $run "test run" [file join $scratch psrr.png]} message] $message
+} -match glob -result {1 {*fast/psrr_spectrum_code15.txt*}}
+
 # START-UP CASES
 
 proc startupText {times values} {
@@ -300,10 +346,10 @@ proc runScript {args} {
 test main-1 {every plot fails on a run folder that holds no run} -body {
     set empty [file join $scratch empty]
     file mkdir $empty
-    lmap plot {slope deviation margin noise startup} {
+    lmap plot {slope deviation margin noise psrr startup} {
         lindex [runScript $plot $empty "test run" [file join $scratch $plot.png]] 0
     }
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test main-2 {a missing run folder, an empty run name or an unknown plot fails} -body {
     list [runScript slope [file join $scratch absent] "test run" [file join $scratch a.png]] \
