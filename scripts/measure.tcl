@@ -1152,3 +1152,32 @@ proc measure::largest {values name} {
     checkList $values $name 1
     return [tcl::mathfunc::max {*}$values]
 }
+
+# CODE CHANGE
+
+# The part of v between edge and end that lies outside the interval from its
+# value at the edge to its value at end, in the unit of v: positive above the
+# interval, negative below it, and 0 for a signal that stays inside. Where it
+# goes both ways, the larger side wins.
+proc measure::excursion {t v edge end} {
+    lassign [window $t $v $edge $end] times values
+    set start [lindex $values 0]
+    set final [lindex $values end]
+    set high [expr {max($start, $final)}]
+    set low [expr {min($start, $final)}]
+    set above [expr {[tcl::mathfunc::max {*}$values] - $high}]
+    set below [expr {$low - [tcl::mathfunc::min {*}$values]}]
+    if {$above <= 0.0 && $below <= 0.0} {
+        return 0.0
+    }
+    return [expr {$above >= $below ? $above : -$below}]
+}
+
+proc measure::largestSize {values name} {
+    checkList $values $name 1
+    set largest 0.0
+    foreach value $values {
+        set largest [expr {max($largest, abs($value))}]
+    }
+    return $largest
+}
