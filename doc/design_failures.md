@@ -298,3 +298,13 @@ Fix: the solver takes every entry as a double; tests/model_fit.test keeps intege
 
 Once the decoder and the level shifters moved into katslope_control, `make psrr-paths` at tt stopped at code 15 with no operating point. The bench's own copy of the top level still placed them directly, so the nodesets of the product's power-up named nets (xdut.xcontrol...) that the copy did not have, and the shifters' latches started from nothing.
 Fix: the copy instantiates katslope_control as the product does; `make psrr-paths` on commit 70c8228 then printed every figure of the earlier runs again.
+
+## Code-change bench at reltol 1e-3
+
+The code-change bench first took the start-up deck's solver settings, reltol 1e-3 with steps of up to 1 us. Its 0.1 % band is about 1 mV, and at slow and 125 C those settings read the excursions of the steps 0 to 15 and 15 to 0 at 8.3 and -9.7 mV, against 7.1 and -7.7 mV at reltol 1e-5 with steps of up to 100 ns. The step 7 to 8 overshoots there by about the width of the band, so its settling read 4.6 us against 1.5 us. reltol 1e-4 with 1 us steps still read the excursions 0.3 to 0.5 mV high and the settling of 0 to 15 0.17 us early.
+Fix: the deck solves at reltol 1e-4 with steps of up to 100 ns, which lay within 0.01 us and 0.03 mV of the reference, at 84 s of CPU a run against 38 s at 1e-3. The runs were one-off copies of the deck that `signoff sim signoff/katslope.toml code_change --corner slow --samples 0 --at temp=125` wrote, kat_core, kat_amp and kat_ladder extracted.
+
+## Code-change bench at slow, -40 C
+
+With reltol 1e-4 and steps of up to 100 ns, the code-change run at slow and -40 C stopped on a timestep too small in a core npn13G2 unit (x60) 3.5 us into the supply ramp, while the runs at 27 and 125 C finished. The failure is the one that startup_state met at slow, sample 2 (see "AC operating points and a start-up sample with every drawn block extracted").
+Fix: rshunt=1e12, as startup_state has. The ramp then ran at slow and -40 C, and the figures at 125 C moved by under 0.01 us and 0.03 mV. Steps of up to 50 ns without rshunt also got past the ramp in a one-off run (41 s of CPU for the first 30 us, against 37 s with rshunt), and rshunt was kept as the fix that the project already uses for this failure.
