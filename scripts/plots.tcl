@@ -320,10 +320,10 @@ proc plots::psrrPlot {run runName png} {
         "set xrange \[10:1e7\]" \
         "set xlabel 'frequency (Hz)'" \
         "set ylabel 'rejection (dB)'" \
-        "set key top right maxrows 3" \
+        "set key outside right top" \
         "set arrow from 1e3, graph 0 to 1e3, graph 1 nohead dt 3 lc rgb 'gray40'" \
-        "set label '45 dB at 1 kHz' at 1.3e3, 47" \
-        "plot 45 with lines dt 2 lw 1.5 lc rgb 'black' notitle, [join $curves {, }]"]
+        "set samples 2" \
+        "plot '+' using (1e3):(45) every ::0::0 with points pt 7 ps 1.2 lc rgb 'black' title 'limit, 45 dB at 1 kHz', [join $curves {, }]"]
 }
 
 proc plots::startupPlot {run runName png} {
