@@ -308,3 +308,10 @@ Fix: the deck solves at reltol 1e-4 with steps of up to 100 ns, which lay within
 
 With reltol 1e-4 and steps of up to 100 ns, the code-change run at slow and -40 C stopped on a timestep too small in a core npn13G2 unit (x60) 3.5 us into the supply ramp, while the runs at 27 and 125 C finished. The failure is the one that startup_state met at slow, sample 2 (see "AC operating points and a start-up sample with every drawn block extracted").
 Fix: rshunt=1e12, as startup_state has. The ramp then ran at slow and -40 C, and the figures at 125 C moved by under 0.01 us and 0.03 mV. Steps of up to 50 ns without rshunt also got past the ramp in a one-off run (41 s of CPU for the first 30 us, against 37 s with rshunt), and rshunt was kept as the fix that the project already uses for this failure.
+
+## Operating points that only gmin stepping reached
+
+At tt the psrr bench found no operating point at code 13, by Newton, gmin or source stepping, in the clean-clone CI runs of 7badd8d and 988a59a and again in `signoff sim signoff/katslope.toml psrr --corner tt --samples 0` on commit 76a4508. With ngspice's default itl2 and gminfactor the same deck converged by dynamic gmin stepping in 13 s, so the settings of "Every operating point by gmin stepping" decided which points were lost. The cause lay earlier: direct Newton failed at nearly every point, so every point depended on gmin stepping.
+We bisected on copies of the code 13 deck, with kat_core, kat_amp and kat_ladder each extracted in turn and the rest schematic. With kat_amp or kat_ladder extracted, direct Newton converged in under 4 s. With kat_core extracted it did not, and it still did not from nodesets of all 5,300 outer nets at the converged solution. The extracted core holds 46 dummies that the schematic does not have, each with every terminal on one rail: the 40 npn13G2 units of the array's ring on VSS, two rsil units on VSS and four PMOS on VDD. At zero bias the inner nodes of the dummy units are held by the junctions' gmin alone. Without them, direct Newton converged in 2.7 s at code 13 with every block extracted, and the rejection read 35.9195 dB, as by gmin stepping.
+Codes 0 and 12 still went to gmin stepping. The nodesets held 170 nets and left the inner nets of the decoder's standard cells to Newton, because the cells come with the corner header, which the nodeset list did not read. Between the off transistors of a stack those nets are held by leakage alone, and the operating point moved them by up to 0.57 V from the power-up's value. With the decoder's 48 inner nets added, code 0 converged by direct Newton in 2.1 s. Adding the ladder's resistor-only nets instead took 108 s by gmin stepping.
+Fix: make writes kat_core for the whole circuit without devices that have every terminal on one net (scripts/drop_shorted.tcl after scripts/no_selfheat.tcl, build/extracted/kat_core_sim.spice), and benches/twopass.tcl reads the header with the netlist, so the standard cells' inner nets get nodesets too. The psrr bench at tt then solved every code by direct Newton and took 3 min 24 s of CPU against 5 min 51 s. ngspice drops nothing of the circuit this way, because a device with no voltage across it carries no current and no signal.
