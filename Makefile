@@ -186,9 +186,10 @@ choice: netlists
 	tclsh scripts/choice.tcl build/choice
 
 # Crossings of the locked corners, outside CI; doc/crossings.md holds what they gave.
+# slow_high is the slow corner at the supply's other end, 3.6 V; CI runs slow itself.
 crossings: netlists layout $(SIM_EXTRACTED)
-	signoff sim signoff/crossings/katslope.toml startup lvlshift buffer core_mismatch stability --corner slow,fast_low --samples 0
-	signoff sim signoff/crossings/katslope.toml sweep --corner fast_low,hbt_wcs_res_bcs,hbt_bcs_res_wcs --samples 0
+	signoff sim signoff/crossings/katslope.toml startup lvlshift buffer core_mismatch stability psrr code_change --corner slow_high,fast_low --samples 0
+	signoff sim signoff/crossings/katslope.toml sweep --corner slow_high,fast_low,hbt_wcs_res_bcs,hbt_bcs_res_wcs --samples 0
 
 # Supply rejection broken into its paths at codes 0 and 15, outside CI
 psrr-paths: netlists layout $(SIM_EXTRACTED)
