@@ -315,3 +315,9 @@ At tt the psrr bench found no operating point at code 13, by Newton, gmin or sou
 We bisected on copies of the code 13 deck, with kat_core, kat_amp and kat_ladder each extracted in turn and the rest schematic. With kat_amp or kat_ladder extracted, direct Newton converged in under 4 s. With kat_core extracted it did not, and it still did not from nodesets of all 5,300 outer nets at the converged solution. The extracted core holds 46 dummies that the schematic does not have, each with every terminal on one rail: the 40 npn13G2 units of the array's ring on VSS, two rsil units on VSS and four PMOS on VDD. At zero bias the inner nodes of the dummy units are held by the junctions' gmin alone. Without them, direct Newton converged in 2.7 s at code 13 with every block extracted, and the rejection read 35.9195 dB, as by gmin stepping.
 Codes 0 and 12 still went to gmin stepping. The nodesets held 170 nets and left the inner nets of the decoder's standard cells to Newton, because the cells come with the corner header, which the nodeset list did not read. Between the off transistors of a stack those nets are held by leakage alone, and the operating point moved them by up to 0.57 V from the power-up's value. With the decoder's 48 inner nets added, code 0 converged by direct Newton in 2.1 s. Adding the ladder's resistor-only nets instead took 108 s by gmin stepping.
 Fix: make writes kat_core for the whole circuit without devices that have every terminal on one net (scripts/drop_shorted.tcl after scripts/no_selfheat.tcl, build/extracted/kat_core_sim.spice), and benches/twopass.tcl reads the header with the netlist, so the standard cells' inner nets get nodesets too. The psrr bench at tt then solved every code by direct Newton and took 3 min 24 s of CPU against 5 min 51 s. ngspice drops nothing of the circuit this way, because a device with no voltage across it carries no current and no signal.
+
+## Second point of a temperature sweep at slow, 3.6 V
+
+A sweep at the slow corner with VDDA at 3.6 V (`signoff sim signoff/katslope.toml sweep --corner slow --samples 0 --at vdd=3.6`, commit 7d46728) lost code 14: after the first point at -40 C, dynamic gmin, true gmin and source stepping all failed, and the ladder's rsil units printed 35,224 warnings that V(i1,c) exceeds vmax. Every other code of that run also went through gmin stepping once.
+On copies of the code 14 deck, an `op` at -40 C and one at -35 C each converged by direct Newton from the nodesets in under 4 s, and so did a DC sweep of one point (`dc temp -40 -40 1`). A DC temperature sweep of two points did not: the second point failed by continuation and went to gmin stepping, also with a step of 0.01 C, with itl2 of 3, 6, 50 or 200, rshunt of 1e9 or 1e10, gmin of 1e-10, reltol 1e-3 and on ngspice's default solver. The same happened with every block from its schematic, so the drawn blocks do not cause it. A chain of `op` analyses from -40 C stopped at -30 C. At tt the legs of code 8 continued from their first points without gmin stepping.
+Not mended: with itl2 at ngspice's default of 50 the same sweep lost code 0 instead of code 14, so the sweep deck keeps itl2=20, which the clean-clone CI runs pass at the locked corners. The case stands in signoff/pending and in the crossings (slow_high).
