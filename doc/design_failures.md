@@ -320,4 +320,5 @@ Fix: make writes kat_core for the whole circuit without devices that have every 
 
 A sweep at the slow corner with VDDA at 3.6 V (`signoff sim signoff/katslope.toml sweep --corner slow --samples 0 --at vdd=3.6`, commit 7d46728) lost code 14: after the first point at -40 C, dynamic gmin, true gmin and source stepping all failed, and the ladder's rsil units printed 35,224 warnings that V(i1,c) exceeds vmax. Every other code of that run also went through gmin stepping once.
 On copies of the code 14 deck, an `op` at -40 C and one at -35 C each converged by direct Newton from the nodesets in under 4 s, and so did a DC sweep of one point (`dc temp -40 -40 1`). A DC temperature sweep of two points did not: the second point failed by continuation and went to gmin stepping, also with a step of 0.01 C, with itl2 of 3, 6, 50 or 200, rshunt of 1e9 or 1e10, gmin of 1e-10, reltol 1e-3 and on ngspice's default solver. The same happened with every block from its schematic, so the drawn blocks do not cause it. A chain of `op` analyses from -40 C stopped at -30 C. At tt the legs of code 8 continued from their first points without gmin stepping.
+A likely cause, read in ngspice's source (dctrcurv.c and the OSDI loader) and not tested: an OSDI device takes its limiting history from the current state vector, which the sweep rotates, so at the second point it holds a state from before the sweep. The kit's MOS and resistor cards are OSDI devices. A DC sweep of RST_N over four points at -40 C before the temperature sweep, which fills those vectors, did not help either.
 Not mended: with itl2 at ngspice's default of 50 the same sweep lost code 0 instead of code 14, so the sweep deck keeps itl2=20, which the clean-clone CI runs pass at the locked corners. The case stands in signoff/pending and in the crossings (slow_high).
