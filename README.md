@@ -101,7 +101,7 @@ The typical sweep of every code (doc/vout_vs_temperature.png, drawn by scripts/p
 
 The sweep, stability, psrr and noise benches run in two passes (benches/twopass.tcl). Each runs its own power-up transient of the whole circuit at the corner through the codes, in its own run folder, and the settled node voltages become the nodesets from which each code's operating point is solved, with ngspice's transient fallback switched off. No bench reads a file that another bench wrote. Each code is swept in 5 C steps from the corner temperature up to 125 C and down to -40 C, in one leg at a corner that sits at an end of the range. doc/design_failures.md says why. The crossings of the locked corners are in doc/crossings.md (run on the schematics, commit 6724fb0).
 
-For the whole circuit, make writes two copies of signoff's extraction: kat_core with selft=0 on its npn13G2 units, as in its schematic (scripts/no_selfheat.tcl), and kat_ladder with its coupling capacitors moved to ground (scripts/ground_coupling.tcl). doc/port_notes.md says why.
+For the whole circuit, make writes two copies of signoff's extraction: kat_core with selft=0 on its npn13G2 units, as in its schematic (scripts/no_selfheat.tcl), and without the dummies that have every terminal on one rail (scripts/drop_shorted.tcl), and kat_ladder with its coupling capacitors moved to ground (scripts/ground_coupling.tcl). doc/port_notes.md says why. The nodesets of the two-pass benches cover the inner nets of the decoder's standard cells as well, and with both changes every AC operating point at tt converges by direct Newton (doc/design_failures.md, "Operating points that only gmin stepping reached").
 
 Budget notes. The amplifier draws about 39 uA against its 15 uA share, and the buffer, with its fixed sink of 1.5 IB, about 14 uA more than the 27 uA it drew before (the whole circuit went from 115.3 to 129.5 uA against the 160 uA limit). The three drawn blocks take 96,048 um2, over the 0.04 mm2 target for the core, amplifier and ladder, mostly in the rsil ladder (62,346 um2).
 
@@ -119,10 +119,10 @@ The leaf cells are xschem schematics in xschem/ (kat_ladder.sch is typed out by 
 | `make test` | the CI entry: netlists, decoder and layouts from source, the project's own tests (`tclsh tests/run.tcl`), the whole-circuit copies of the extracted kat_core and kat_ladder, then `signoff run` on every configuration in signoff/ with layout/rules.py on every layout beside it (either failing fails the test, and a negative margin fails the rules) |
 | `make taps` | redesigns the ladder taps from two whole-circuit sweeps at typical |
 | `make resistors`, `make choice` | the resistor benches of doc/port_notes.md |
-| `make crossings` | runs each block's shortest bench at the crossings of signoff/crossings/corners.toml (slow and cold, fast and hot at 3.0 V, hbt against res), outside CI; doc/crossings.md holds what they gave |
+| `make crossings` | runs each block's shortest bench at the crossings of signoff/crossings/corners.toml (slow and cold at 3.6 V, fast and hot at 3.0 V, hbt against res), outside CI; doc/crossings.md holds what they gave |
 | `make psrr-paths` | breaks the rejection of VDDA at 1 kHz into its paths at codes 0 and 15 (signoff/design/katslope.toml, outside CI; CORNER=slow for the slow corner); doc/psrr_paths.md holds what it gave |
 | `make model-sweep` | the model's long record outside CI: block runs at typical, then every code of the model on a 1 C grid, each code's slope and line deviation, and doc/model_sweep.png |
-| `make plots RUN=... RUN_NAME=...`, `make datasheet-rows RUN=... RUN_NAME=...` | draw the datasheet's plots and write its rows table from the spec folder of a sign-off run (for example build/signoff/katslope/spec of a CI run), naming the run |
+| `make plots RUN=... RUN_NAME=...`, `make datasheet-rows RUN=... RUN_NAME=...` | draw the datasheet's plots (among them the supply rejection from 10 Hz to 10 MHz, `make psrr-plot`) and write its rows table from the spec folder of a sign-off run (for example build/signoff/katslope/spec of a CI run), naming the run |
 | `make layout-pictures`, `make symbol-picture` | the pictures of each drawn layout and of the top-level symbol (the symbol's needs ImageMagick) |
 | `make rules` | measures latch-up rule LU.b and the wide-line spacing rules on every build/layout/*.gds with layout/rules.py, in the top cell named after the file |
 
