@@ -254,7 +254,7 @@ Fix: the gmin stepping of "Every operating point by gmin stepping" (itl2=20, gmi
 ## PSRR operating point at tt, code 13
 
 In the clean-clone CI run of commit 7badd8d the psrr bench at tt found no operating point at code 13 from its nodesets, by Newton, gmin or source stepping, with itl2=20 and gminfactor=100 (see "Every operating point by gmin stepping"). The same code had converged by gmin stepping with ngspice's default itl2 and gminfactor before the buffer's redesign. The stretch row psrr_stretch therefore has no value at tt; it gates nothing and stands in signoff/pending.
-Not mended: code 13 at tt failed the same way in the clean-clone CI run of commit 988a59a and was not run alone. The paths that set PSRR were broken down since (the PSRR paths note, at codes 0 and 15), and the stretch row stays unmet at every corner where it has a value.
+Not mended: code 13 at tt failed the same way in the clean-clone CI run of commit 988a59a and was not run alone. `signoff sim signoff/katslope.toml psrr --corner tt --samples 0` on commit 76a4508 lost code 13 again, while the other codes gave 35.36 dB (code 15) to 40.12 dB (code 0), kat_core, kat_amp and kat_ladder extracted. The paths that set PSRR were broken down since (the PSRR paths note, at codes 0 and 15), and the stretch row stays unmet at every corner where it has a value.
 
 ## CPU of CI
 
@@ -308,3 +308,31 @@ Fix: the deck solves at reltol 1e-4 with steps of up to 100 ns, which lay within
 
 With reltol 1e-4 and steps of up to 100 ns, the code-change run at slow and -40 C stopped on a timestep too small in a core npn13G2 unit (x60) 3.5 us into the supply ramp, while the runs at 27 and 125 C finished. The failure is the one that startup_state met at slow, sample 2 (see "AC operating points and a start-up sample with every drawn block extracted").
 Fix: rshunt=1e12, as startup_state has. The ramp then ran at slow and -40 C, and the figures at 125 C moved by under 0.01 us and 0.03 mV. Steps of up to 50 ns without rshunt also got past the ramp in a one-off run (41 s of CPU for the first 30 us, against 37 s with rshunt), and rshunt was kept as the fix that the project already uses for this failure.
+
+## Supply-referred amplifier held VG at VDD without bias
+
+The first supply-referred amplifier (see "Supply-referred amplifier and the start-up") drove VG from a PMOS common-source stage M6 whose source sat on VDD. With IB at zero its gate X floats, and the operating point solved from the nodesets of the product's power-up landed on the zero-current state with X at 1.4 V and VG at VDD, held there by M6 at 1.9 V of VSG.
+Fix in that amplifier: M6 reached VDD through a PMOS switch gated by PB, which is open while IB is zero. The same operating point then found the running core.
+
+## Supply-referred amplifier closed a second loop through IBA
+
+With the first supply-referred amplifier, the core loop had 37.4 deg of margin at tt, code 15, against 99.4 deg with the present amplifier, and its phase fell from -109 deg at 158 kHz to -183 deg at 891 kHz. IBA is a copy of the mirror current, so it follows VG. The second stage's sink (M7, 1.25 IB from the IB diode) then pulls less when VG rises, which lifts VG further, a positive loop of about 50 uS that the present amplifier does not have, because its IB-derived device on OUT is a pull-up.
+Fix in that amplifier: the sink gates sit behind a low-pass filter from the IB diode (a long NMOS channel with its gate on VDD, about 0.7 MOhm, and a 16/16 NMOS capacitor with the M7 gates). With an ideal 1 MOhm and 1 pF the core loop had 84.7 deg at tt, code 15 (85.3 deg with 3 MOhm and 0.4 pF).
+
+## Supply-referred amplifier and the start-up
+
+We tried to lift the PSRR row (45 dB, stretch) with an amplifier whose output is referred to VDD, so that VG follows VDD at 1 kHz and the mirror sees no change of VSG. The first stage was the same in each attempt: the PMOS input pair folded into NMOS cascodes (10/1) over sinks of IB (four 4/12 units a side), a PMOS mirror load (two 20/4 units a side) and the cascode bias from a 2/16 diode at IB/4. In small signal it works. With the amplifier of attempt A as a schematic (before its IB filter, RZ 23 kOhm) and kat_core and kat_ladder extracted, the rejection at tt, code 15 rose from 35.4 dB to 52.1 dB, close to the buffer path alone (-51.2 dB in the PSRR paths note).
+
+None of the three output stages below started the core reliably with the present kat_startup, so kat_amp was left as it is. The figures come from one-off runs on the cells netlist that `signoff sim signoff/katslope.toml psrr --corner tt --samples 0` wrote on commit 76a4508, with kat_amp replaced by the attempt's schematic: copies of benches/psrr.sp and benches/stability.sp at code 15 from that run's nodesets, copies of benches/kat_amp_loop.sp for the follower margin (IB 6.4 uA, but 4.5 uA at slow), and a 40 us transient of the whole circuit with the supplies ramped over 10 us as in benches/powerup.sp and the code pins held at 15 or 0.
+
+| attempt | output stage | follower margin, tt / slow / fast | core loop at tt, code 15 | start-up at tt |
+|---|---|---|---|---|
+| A | M6 (five 20/4 units, 1.25 IB) from VDD through a PB-gated switch (four 36/2), M7 sink behind the IB filter, RZ 31 kOhm, CC 8.1 pF | 80.8 / 76.7 / 66.3 deg, drawn and extracted with `signoff run signoff/kat_amp.toml` on commit de3436e with the attempt in the working tree (DRC clean, LVS matched, IB 6.4 uA at every corner) | 84.7 deg with an ideal 1 MOhm, 1 pF filter and RZ 23 kOhm | code 15 settled after two kicks, 19 us after the ramp began; with the drawn attempt extracted, `signoff sim signoff/katslope.toml op --corner tt --samples 0` on the same tree found the core off at every code and the noise bench at slow found no operating point after its power-up |
+| B | as A, with the pull-up bounded: a PMOS cascode (two 5/8) in M6's drain, gated from a 2/16 diode at IB/4, limits M6 to 2.5 IB; a variant with 1.5 IB against a 0.75 IB sink | 65.4 / 72.8 / 71.1 deg (2.5 IB), 68.0 / 74.8 / 54.5 deg (1.5 IB), schematic | not run | both held VA and VB near each other at 0.3 to 0.6 V with the kick off, M6 in its triode region and X winding down; an NMOS from VDD to X, gated by M6's drain, did not stop it |
+| C | M6 into an NMOS mirror that pulls OUT down, with the PB pull-up of 1.25 IB of the present stage, CC into the fold node FP or the diode node D | crossed 0 dB last at 3.3 to 4.6 MHz with -203 to -235 deg at every corner, unstable, schematic | not run | not run |
+
+- A start-up that kicks VG must overpower the amplifier's pull-up, because the core also rests with VA = VB and the bipolars off, and a linear amplifier holds that state. With a 2/20 kick device in place of the 2/0.5 (a trial copy of kat_startup), attempt A started at code 15 after one kick but held code 0 at VA = VB = 0.19 V against the kick.
+- The present amplifier pulls VG up only with its PB source of 1.25 IB, which is small while the core is nearly off, and its M6 turns off while the kick holds VG down. A PMOS stage referred to VDD pulls up without a bound set by its bias, and while the kick holds VG down the Miller capacitor drags X down with it, so M6 throws VG towards VDD when the kick lets go and the core goes off again.
+- Bounding that pull-up (attempt B) takes the second stage out of the Miller loop whenever the bound acts, and the loop then stalls. An output stage with a bounded pull-up and a non-inverting path from X (attempt C) leaves no inverting node for a Miller capacitor, and the fold and diode nodes are too high in impedance (10 to 30 kOhm) to carry the compensation current.
+
+What holds the row: the start-up. We expect a supply-referred amplifier to need a start-up that does not fight it, for example one that also holds X through a port of kat_amp, or one that injects a bounded current into the core rather than pulling VG down. Either is a change outside kat_amp, and kat_startup was not changed.
