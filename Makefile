@@ -55,16 +55,17 @@ build/layout/%.gds: layout/%.tcl
 # signoff/katslope.toml simulates kat_core and kat_ladder from these copies of
 # signoff's extraction. kat_core's npn13G2 units get selft=0 back, as in the
 # schematic: with the kit card's thermal node the first Newton step of the
-# whole circuit reads NaN. Its dummy units, every terminal on VSS, are dropped:
-# with them no operating point converged by direct Newton. The ladder's
+# whole circuit reads NaN. Its dummy units, every terminal on VSS, become
+# stand-ins that keep their mismatch draws: with them no operating point
+# converged by direct Newton. The ladder's
 # coupling capacitors move to ground, because .noise needs ngspice's default
 # solver, which stalls on them.
 SIM_EXTRACTED := build/extracted/kat_core_sim.spice build/extracted/kat_ladder_grounded.spice
 
-build/extracted/kat_core_sim.spice: build/layout/kat_core.gds build/xschem/kat_core.spice scripts/no_selfheat.tcl scripts/drop_shorted.tcl scripts/rewrite.tcl
+build/extracted/kat_core_sim.spice: build/layout/kat_core.gds build/xschem/kat_core.spice scripts/no_selfheat.tcl scripts/dummy_bipolars.tcl scripts/rewrite.tcl
 	signoff extract signoff/kat_core.toml kat_core
 	tclsh scripts/no_selfheat.tcl build/extracted/kat_core.spice build/extracted/kat_core_selft.spice
-	tclsh scripts/drop_shorted.tcl build/extracted/kat_core_selft.spice $@
+	tclsh scripts/dummy_bipolars.tcl build/extracted/kat_core_selft.spice $@
 
 build/extracted/kat_ladder_grounded.spice: build/layout/kat_ladder.gds build/xschem/kat_ladder.spice scripts/ground_coupling.tcl scripts/rewrite.tcl
 	signoff extract signoff/kat_ladder.toml kat_ladder
