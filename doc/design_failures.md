@@ -314,7 +314,9 @@ Fix: rshunt=1e12, as startup_state has. The ramp then ran at slow and -40 C, and
 At tt the psrr bench found no operating point at code 13, by Newton, gmin or source stepping, in the clean-clone CI runs of 7badd8d and 988a59a and again in `signoff sim signoff/katslope.toml psrr --corner tt --samples 0` on commit 76a4508. With ngspice's default itl2 and gminfactor the same deck converged by dynamic gmin stepping in 13 s, so the settings of "Every operating point by gmin stepping" decided which points were lost. The cause lay earlier: direct Newton failed at nearly every point, so every point depended on gmin stepping.
 We bisected on copies of the code 13 deck, with kat_core, kat_amp and kat_ladder each extracted in turn and the rest schematic. With kat_amp or kat_ladder extracted, direct Newton converged in under 4 s. With kat_core extracted it did not, and it still did not from nodesets of all 5,300 outer nets at the converged solution. The extracted core holds 46 dummies that the schematic does not have, each with every terminal on one rail: the 40 npn13G2 units of the array's ring on VSS, two rsil units on VSS and four PMOS on VDD. At zero bias the inner nodes of the dummy units are held by the junctions' gmin alone. Without them, direct Newton converged in 2.7 s at code 13 with every block extracted, and the rejection read 35.9195 dB, as by gmin stepping.
 Codes 0 and 12 still went to gmin stepping. The nodesets held 170 nets and left the inner nets of the decoder's standard cells to Newton, because the cells come with the corner header, which the nodeset list did not read. Between the off transistors of a stack those nets are held by leakage alone, and the operating point moved them by up to 0.57 V from the power-up's value. With the decoder's 48 inner nets added, code 0 converged by direct Newton in 2.1 s. Adding the ladder's resistor-only nets instead took 108 s by gmin stepping.
-Fix: make writes kat_core for the whole circuit without devices that have every terminal on one net (scripts/drop_shorted.tcl after scripts/no_selfheat.tcl, build/extracted/kat_core_sim.spice), and benches/twopass.tcl reads the header with the netlist, so the standard cells' inner nets get nodesets too. The psrr bench at tt then solved every code by direct Newton and took 3 min 24 s of CPU against 5 min 51 s. ngspice drops nothing of the circuit this way, because a device with no voltage across it carries no current and no signal.
+Fix, first: make wrote kat_core for the whole circuit without the 46 devices that have every terminal on one net, and benches/twopass.tcl reads the header with the netlist, so the standard cells' inner nets get nodesets too. The psrr bench at tt then solved every code by direct Newton and took 3 min 24 s of CPU against 5 min 51 s, and the stability bench at tt every point but 8 of the 24 at codes 0 and 15, whose load grid differs from the power-up's load, with the margins of the CI run of 988a59a to their printed digit.
+That copy moved the mismatch samples, because ngspice draws mismatch in netlist order and the dummies draw too. core_mismatch at tt read 1.24 mV over its first 18 samples against the 1.0 mV row (0.704 mV over 30 samples in the CI run of 988a59a), and sample 1 read dVBE 55.10 mV against 54.41 mV with the dummies in.
+Fix: scripts/dummy_bipolars.tcl puts a stand-in in place of each of the 40 dummy npn13G2 units. It draws the unit's area mismatch as the kit's card does and spends it on a resistor with both ends on one net, and the other six dummies stay. Sample 1 then read the same dVBE as with the dummies in, to 1e-10 V, and the operating point of the psrr bench at tt, code 13 converged by direct Newton in 3.5 s. A stand-in whose draw no element used read 54.28 mV, not the value with the dummies in.
 
 ## Second point of a temperature sweep at slow, 3.6 V
 

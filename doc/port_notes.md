@@ -76,4 +76,4 @@ The areas are signoff's figures from the clean-clone CI run of commit 6c2e02f. E
 - The ladder has no dummy rows above and below the array, so its top and bottom rows see other neighbours than the inner rows. R3 lies beside R1a and R1b rather than among them, so a gradient across the array enters the R3 to R1 ratio.
 - R2 sits in kat_core, not among the ladder's units, because the blocks are drawn apart. The same rsil unit in the same orientation keeps the ratio of identical units.
 - For the whole circuit, make writes the ladder's extracted netlist with every coupling capacitor moved to VSS at both ends (scripts/ground_coupling.tcl, build/extracted/kat_ladder_grounded.spice), because .noise needs ngspice's default solver and that solver stalls on the ladder's 18,500 coupling capacitors. The ladder's own configuration judges Magic's netlist as extracted.
-- For the whole circuit, make writes kat_core's extracted netlist with selft=0 on each npn13G2 (scripts/no_selfheat.tcl), as its schematic has: Magic writes only the devices' geometry, and the card's thermal node makes the first Newton step read NaN (Design failures, "Operating points lost with every drawn block extracted"). The same copy leaves out the 46 dummies whose terminals all sit on one rail (scripts/drop_shorted.tcl, build/extracted/kat_core_sim.spice), which the schematic does not have. They carry no current and no signal, and their inner nodes, held by gmin alone, kept every operating point of the whole circuit from converging by direct Newton (Design failures, "Operating points that only gmin stepping reached"). kat_core's own configuration judges Magic's netlist as extracted, with the card's self-heating and the dummies.
+- For the whole circuit, make writes kat_core's extracted netlist with selft=0 on each npn13G2 (scripts/no_selfheat.tcl), as its schematic has: Magic writes only the devices' geometry, and the card's thermal node makes the first Newton step read NaN (Design failures, "Operating points lost with every drawn block extracted"). The same copy puts a stand-in in place of each of the 40 dummy npn13G2 units, whose terminals all sit on VSS (scripts/dummy_bipolars.tcl). The stand-in carries no device but draws the unit's area mismatch, so every other device keeps its mismatch draw. The dummy units carry no current and no signal, and their inner nodes, held by gmin alone, kept every operating point of the whole circuit from converging by direct Newton (Design failures, "Operating points that only gmin stepping reached"). kat_core's own configuration judges Magic's netlist as extracted, with the card's self-heating and the dummies.
