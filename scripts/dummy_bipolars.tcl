@@ -16,10 +16,11 @@ source [file join [file dirname [file normalize [info script]]] rewrite.tcl]
 
 variable standIn {
 * Stand-in for a dummy npn13G2 unit: the area draw of the kit's mismatch card,
-* used by a resistor with both ends on one net, so that it is evaluated.
+* used in the coefficient of a resistor with both ends on one net, so that it
+* is evaluated, and a plain value that signoff's netlist reader takes.
 .subckt kat_npn13g2_draw node
 .param qarea='agauss(1, 0.1, 1)'
-Rdraw node node {1k*qarea}
+Rdraw node node 1k tc1={0*qarea}
 .ends kat_npn13g2_draw
 }
 

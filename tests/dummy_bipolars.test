@@ -26,7 +26,7 @@ test dummies-1 {npn13G2 units with every terminal on one net, in either case of 
 
 test dummies-2 {the stand-in draws the card's area mismatch once and uses it} -body {
     lassign [standInDummies [readCase dummy_core.spice]] out replaced
-    list [regexp -all {agauss\(1, 0\.1, 1\)} $out] [regexp {\nRdraw node node \{1k\*qarea\}\n} $out] \
+    list [regexp -all {agauss\(1, 0\.1, 1\)} $out] [regexp {\nRdraw node node 1k tc1=\{0\*qarea\}\n} $out] \
         [regexp {\.subckt kat_npn13g2_draw node\n} $out]
 } -result {1 1 1}
 

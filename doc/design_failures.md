@@ -317,6 +317,7 @@ Codes 0 and 12 still went to gmin stepping. The nodesets held 170 nets and left 
 Fix, first: make wrote kat_core for the whole circuit without the 46 devices that have every terminal on one net, and benches/twopass.tcl reads the header with the netlist, so the standard cells' inner nets get nodesets too. The psrr bench at tt then solved every code by direct Newton and took 3 min 24 s of CPU against 5 min 51 s, and the stability bench at tt every point but 8 of the 24 at codes 0 and 15, whose load grid differs from the power-up's load, with the margins of the CI run of 988a59a to their printed digit.
 That copy moved the mismatch samples, because ngspice draws mismatch in netlist order and the dummies draw too. core_mismatch at tt read 1.24 mV over its first 18 samples against the 1.0 mV row (0.704 mV over 30 samples in the CI run of 988a59a), and sample 1 read dVBE 55.10 mV against 54.41 mV with the dummies in.
 Fix: scripts/dummy_bipolars.tcl puts a stand-in in place of each of the 40 dummy npn13G2 units. It draws the unit's area mismatch as the kit's card does and spends it on a resistor with both ends on one net, and the other six dummies stay. Sample 1 then read the same dVBE as with the dummies in, to 1e-10 V, and the operating point of the psrr bench at tt, code 13 converged by direct Newton in 3.5 s. A stand-in whose draw no element used read 54.28 mV, not the value with the dummies in.
+Not mended at fast: `signoff sim signoff/katslope.toml stability --corner fast --samples 0` with the stand-ins still solved every one of its 80 points by dynamic gmin stepping (18 min of CPU), with the margins of the CI run of 988a59a to their printed digit. At slow the psrr and noise benches solved every point by direct Newton.
 
 ## Second point of a temperature sweep at slow, 3.6 V
 
