@@ -21,7 +21,7 @@ namespace eval datasheet {
         buffer "transistors, blocks extracted" short "transistors, blocks extracted"
         model "model against transistors" lvlshift "transistors, schematic"
         resistors "kit resistor models" logic "RTL, gates and model" flow "routed decoder"
-        buffer_out "transistors, kat_buffer alone"
+        buffer_out "transistors, kat_buffer alone" code_change "transistors, blocks extracted"
     }
 }
 
