@@ -17,7 +17,21 @@ holds 1.00 V at 27 C while its slope changes. Every term is a ratio of one rsil 
 | logic supply absent | VDDD at 0 with VDDA up | code 0: the bit-0 level shifter wakes high and the others low |
 | start-up | VDDA ramps from 0 | within 1 % of final at most 20 us after a 10 us ramp; the start-up circuit acts again after a brown-out |
 
-CODE and RST_N are static levels with no clock. A code change settles through the buffer's input filter, whose time constant R3 x CF is longest at code 15 and 125 C (3.1 us at the slow corner, port notes).
+CODE and RST_N are static levels with no clock. A code change is not a clean step, although every code gives 1.00 V at 27 C. The core current changes with R1 from code to code, and while the core loop moves VG through the amplifier's Miller capacitors, VOUT overshoots the interval between its start and final values. The table gives the code_change bench of the clean-clone CI run of 710e721 (transistors, kat_core, kat_amp and kat_ladder extracted, 10 pF and 50 kOhm load, code pins stepped with 2 ns edges). Settling is from the pin edge until VOUT stays within 0.1 % of its final value, and the excursion is the largest distance beyond the start and final values (negative below them).
+
+| step | corner | -40 C | 27 C | 125 C |
+|---|---|---|---|---|
+| 0 to 15 | tt | 9.96 us, 79.4 mV | 11.39 us, 100.4 mV | 10.06 us, 9.2 mV |
+| 0 to 15 | slow | 12.30 us, 74.2 mV | 14.04 us, 95.2 mV | 11.82 us, 7.0 mV |
+| 0 to 15 | fast | 7.87 us, 86.9 mV | 9.03 us, 106.7 mV | 8.44 us, 13.2 mV |
+| 15 to 0 | tt | 6.71 us, -67.9 mV | 7.80 us, -88.2 mV | 7.81 us, -9.5 mV |
+| 15 to 0 | slow | 8.25 us, -63.7 mV | 9.59 us, -84.1 mV | 9.33 us, -7.7 mV |
+| 15 to 0 | fast | 5.32 us, -73.6 mV | 6.21 us, -93.1 mV | 6.44 us, -12.6 mV |
+| 7 to 8 | tt | 4.87 us, 4.2 mV | 5.31 us, 5.5 mV | 1.21 us, 1.1 mV |
+| 7 to 8 | slow | 5.97 us, 3.8 mV | 6.49 us, 5.2 mV | 1.53 us, 1.0 mV |
+| 7 to 8 | fast | 3.88 us, 4.6 mV | 4.26 us, 5.9 mV | 3.05 us, 1.3 mV |
+
+The worst case is 0 to 15 at slow and 27 C, 14.0 us against the 20 us row. At 125 C most of the excursion falls inside the step itself, which is largest there, so 27 C sets both figures. A system that needs VOUT within 0.1 % should wait 15 us after a code change.
 
 ## Pins
 
@@ -54,12 +68,12 @@ Every row of the sign-off configuration, with its limit and its figure at each c
 
 <!-- rows table: written by scripts/datasheet_rows.tcl, do not edit -->
 
-Figures from the clean-clone CI run of commit 988a59a. A blank cell is a corner where the row is not run, and a row with mismatch samples gives the mean less and plus three sigma.
+Figures from the clean-clone CI run of commit 710e721. A blank cell is a corner where the row is not run, and a row with mismatch samples gives the mean less and plus three sigma.
 
 | row | limit | unit | tt | slow | fast | source |
 |---|---|---|---|---|---|---|
 | monotonic | min 15 |  | 15 |  |  | transistors, blocks extracted |
-| slope_error | max 0.05 | mV/C | 0.00271 | 0.0129 | 0.00813 | transistors, blocks extracted |
+| slope_error | max 0.05 | mV/C | 0.00271 | 0.0128 | 0.00813 | transistors, blocks extracted |
 | line_deviation | max 4.0 | mV | 0.447 | 0.478 | 0.472 | transistors, blocks extracted |
 | line_deviation_stretch (stretch) | max 1.5 | mV | 0.447 | 0.478 | 0.472 | transistors, blocks extracted |
 | step_low | min 0.5 |  | 0.969 | 0.969 | 0.968 | transistors, blocks extracted |
@@ -71,7 +85,7 @@ Figures from the clean-clone CI run of commit 988a59a. A blank cell is a corner 
 | startup | max 20 | us | 6.36 to 10.7 | 7.41 to 12.2 | 4.98 to 8.4 | transistors, blocks extracted |
 | noise | max 250 | uVrms |  | 166.0 |  | transistors, blocks extracted |
 | supply_current | max 160 | uA | 129.5 |  |  | transistors, blocks extracted |
-| psrr_stretch (stretch) | min 45 | dB | no value | no value | no value | transistors, blocks extracted |
+| psrr_stretch (stretch) | min 45 | dB | 35.4 | 35.6 | 35 | transistors, blocks extracted |
 | model_agreement | max 2.0 | mV | 0.189 | 0.208 | 0.198 | model against transistors |
 | logic_bench | max 0 |  | 0 |  |  | RTL, gates and model |
 | logic_reset | max 0 |  | 0 |  |  | RTL, gates and model |
@@ -105,7 +119,7 @@ Figures from the clean-clone CI run of commit 988a59a. A blank cell is a corner 
 | rppd_tc | min 10 | ppm/K | 35.7 |  |  | kit resistor models |
 | rhigh_tc | max -1000 | ppm/K | -2300.0 |  |  | kit resistor models |
 | line_deviation_all | max 4.0 | mV | 1.32 | 1.31 | 1.47 | transistors, blocks extracted |
-| sweep_kink | max 0.5 | mV | 0.0959 | 0.171 | 0.179 | transistors, blocks extracted |
+| sweep_kink | max 0.5 | mV | 0.0959 | 0.0928 | 0.179 | transistors, blocks extracted |
 | phase_margin_buffer_loads | min 50 | deg | 83.6 | 92.4 | 74.8 | transistors, blocks extracted |
 | buffer_output_resistance | max 10 | Ohm | 3.59 | 2.82 | 5.46 | transistors, kat_buffer alone |
 | core_mismatch | max 1.0 | mV | 0.704 |  |  | transistors, blocks extracted |
@@ -117,21 +131,23 @@ Figures from the clean-clone CI run of commit 988a59a. A blank cell is a corner 
 | short_supply | max 1000 | uA | 495.5 | 518.3 | 460.8 | transistors, blocks extracted |
 | short_current | max 1000 | uA | 520.8 | 542.4 | 488.9 | transistors, blocks extracted |
 | short_recovery | max 20 | us | 4.49 | 3.54 | 5.55 | transistors, blocks extracted |
+| code_change | max 20 | us | 9.96 to 11.4 | 11.8 to 14 | 7.87 to 9.03 | transistors, blocks extracted |
 
 <!-- end of rows table -->
 
-The rows table takes what signoff recorded. For psrr_stretch it recorded no value, because the psrr bench at tt found no operating point at code 13; the same run printed 35.6 dB at slow and 35.0 dB at fast (smallest over the 16 codes), against the 45 dB stretch row. The supply current is the worst code (code 0) with the 50 kOhm load on.
+The rows table takes what signoff recorded. psrr_stretch is the smallest over the 16 codes, always code 15 (35.36, 35.57 and 34.99 dB), against the 45 dB stretch row. The supply current is the worst code (code 0) with the 50 kOhm load on.
 
 ## Plots
 
 | plot | source |
 |---|---|
 | ![VOUT against temperature](vout_vs_temperature.png) | VOUT of every code, typical, sweep at tt of the clean-clone CI run of commit 988a59a |
-| ![slope against code](slope_vs_code.png) | slope of every code and its error, each corner, clean-clone CI run of commit 988a59a |
-| ![line deviation against code](line_deviation_vs_code.png) | line deviation of every code, each corner, clean-clone CI run of commit 988a59a |
-| ![phase margin against code](phase_margin_vs_code.png) | core and buffer loop phase margin, each corner, clean-clone CI run of commit 988a59a |
-| ![output noise density](noise_density.png) | output noise density at code 15, slow corner, clean-clone CI run of commit 988a59a |
-| ![start-up](startup.png) | VOUT after a 10 us supply ramp at -40 C, codes 0 and 15, clean-clone CI run of commit 988a59a |
+| ![slope against code](slope_vs_code.png) | slope of every code and its error, each corner, clean-clone CI run of commit 710e721 |
+| ![line deviation against code](line_deviation_vs_code.png) | line deviation of every code, each corner, clean-clone CI run of commit 710e721 |
+| ![phase margin against code](phase_margin_vs_code.png) | core and buffer loop phase margin, each corner, clean-clone CI run of commit 710e721 |
+| ![output noise density](noise_density.png) | output noise density at code 15, slow corner, clean-clone CI run of commit 710e721 |
+| ![start-up](startup.png) | VOUT after a 10 us supply ramp at -40 C, codes 0 and 15, clean-clone CI run of commit 710e721 |
+| ![supply rejection](psrr_vs_frequency.png) | rejection of VDDA at VOUT from 10 Hz to 10 MHz, codes 0 and 15, each corner, clean-clone CI run of commit 710e721 |
 | ![model line deviation](model_sweep.png) | the model's distance from each code's best-fit line on a 1 C grid, typical, model, `make model-sweep` on commit 988a59a |
 
 ## Chip model
@@ -184,7 +200,8 @@ A level shifter draws at most 1.3 nA of static current (lvlshift bench, idd_stat
 ## What is not verified
 
 - The start-up circuit, the buffer, the level shifters and the decoder are not drawn, and there is no top-level layout, so no figure includes their parasitics or the wiring between blocks.
-- Supply rejection at 1 kHz (stretch row) is below its 45 dB aim, 35.0 to 35.6 dB at slow and fast and no value at tt (code 13 found no operating point). A breakdown by path (doc/psrr_paths.md) shows that the core mirror's path sets it, and a smaller amplifier compensation capacitor would give about 7 dB on a copy of the netlist; the drawn amplifier was not changed.
-- The corners are the locked ones. The crossings of the specification's ranges (slow and cold, fast and hot at low supply, bipolar against resistor corners) were run once outside CI on the schematics of commit 6724fb0 (doc/crossings.md), before the blocks were drawn and before the buffer was redesigned.
+- Supply rejection at 1 kHz (stretch row) is below its 45 dB aim, 35.0 to 35.6 dB over the corners. A breakdown by path (doc/psrr_paths.md) shows that the core mirror's path sets it. An amplifier whose output follows VDDA reached 52.1 dB in small signal on a copy of the netlist, but did not start the core with the present start-up circuit, so the drawn amplifier was not changed.
+- A sweep at the slow corner with VDDA at 3.6 V loses code 14 at its second point (no operating point by continuation, gmin or source stepping), so that crossing has no sweep figure (doc/crossings.md).
+- The corners are the locked ones. The crossings of the specification's ranges (slow and cold, fast and hot at low supply, bipolar against resistor corners) were run once outside CI on commit 710e721's circuit with kat_core, kat_amp and kat_ladder extracted (doc/crossings.md).
 - Mismatch runs 30 fixed-seed samples at typical only. ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise figure comes from .noise alone.
 - The model is compared with the transistors at codes 7 and 8 only, and its long record (every code on a 1 C grid) is a model figure from `make model-sweep`.
