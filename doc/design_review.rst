@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of katslope was read against the specification before any circuit was drawn, by reviewers who had no part in it, and the plan was then changed. A second reading of the plan added one case on how the mismatch rows are judged, a reading of the whole circuit at every corner added rows 12 to 15, a reading of main after the blocks were drawn, with the work that followed it, added rows 16 to 23, and the findings of the reading after the first whole circuit that concern the chip model and the datasheet are rows 24 to 27. The table keeps each failing case, the fix, and the test or run that covers it, with its result where it has run. A figure in rows 1 to 15 comes from the clean-clone CI run of ``make test`` on commit f7bce94 unless it says otherwise, rows 16 to 23 name the clean-clone CI run of commit 7badd8d, and rows 24 to 27 the clean-clone CI run of commit 988a59a, which repeated every figure of rows 16 to 23. In both runs every whole-circuit bench simulated kat_core, kat_amp and kat_ladder from their extracted layouts (capacitance only) and the other blocks from their schematics. The other figures come from ``signoff sim signoff/katslope.toml BENCH --corner CORNER`` or from the make target named, on the schematics of every block.
+The plan of katslope was read against the specification before any circuit was drawn, by reviewers who had no part in it, and the plan was then changed. A second reading of the plan added one case on how the mismatch rows are judged, a reading of the whole circuit at every corner added rows 12 to 15, a reading of main after the blocks were drawn, with the work that followed it, added rows 16 to 23, the findings of the reading after the first whole circuit that concern the chip model and the datasheet are rows 24 to 27, and a reading of main after sign-off, with the work beyond the specification, added rows 28 to 32. The table keeps each failing case, the fix, and the test or run that covers it, with its result where it has run. A figure in rows 1 to 15 comes from the clean-clone CI run of ``make test`` on commit f7bce94 unless it says otherwise, rows 16 to 23 name the clean-clone CI run of commit 7badd8d, rows 24 to 27 the clean-clone CI run of commit 988a59a, which repeated every figure of rows 16 to 23, and rows 28 to 32 the clean-clone CI run of commit 710e721. In both runs every whole-circuit bench simulated kat_core, kat_amp and kat_ladder from their extracted layouts (capacitance only) and the other blocks from their schematics. The other figures come from ``signoff sim signoff/katslope.toml BENCH --corner CORNER`` or from the make target named, on the schematics of every block.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,28 @@ The plan of katslope was read against the specification before any circuit was d
      - serious
      - The datasheet states the range and the limit that the rows check (open to 25 kOhm, 0 to 20 pF, the short rows), and the model and logic benches may add at most 5 minutes to CI.
      - doc/datasheet.md, operating conditions and rows table from the clean-clone CI run of 988a59a. That run took 42 min 54 s, against 48 min 33 s for the run of 7badd8d without the new benches; they ran for 2 to 5 minutes each beside the others (README, CI time).
+   * - 28
+     - Supply rejection misses its 45 dB stretch row (35.6 dB at slow, 35.0 dB at fast), because kat_amp's NMOS output stage and Miller capacitors hold VG from VSS, so every mirror PMOS sees VDDA in its VSG and only the core loop's gain at 1 kHz takes it back.
+     - serious
+     - An amplifier whose output follows VDDA was tried with three output stages. The first reached 52.1 dB at tt, code 15, as a schematic, but none started the core with the present kat_startup, whose kick on VG fights a pull-up referred to VDDA. kat_amp is unchanged and the row stands in signoff/pending with what holds it.
+     - psrr bench: 35.36, 35.57 and 34.99 dB at tt, slow and fast, always at code 15, missed (stretch). The attempts with their figures and start-up runs: design failures, "Supply-referred amplifier and the start-up". doc/psrr_vs_frequency.png from the same run.
+   * - 29
+     - At tt code 13 of the psrr bench found no operating point, and no AC operating point at tt or fast converged by direct Newton, so every one paid for gmin stepping; a sweep at slow with VDDA at 3.6 V lost code 14.
+     - serious
+     - Two causes found by bisecting the code 13 deck: the 40 dummy npn13G2 units of kat_core's ring, every terminal on VSS, whose inner nodes only gmin holds, now stand-ins that keep their mismatch draws in kat_core's simulated copy; and the decoder's standard-cell inner nets, held by leakage alone, which the nodesets now cover. The sweep's second point at slow fails by continuation for another cause and is not mended.
+     - tests/dummy_bipolars.test: passes. core_mismatch sample 1 reads the same dVBE with stand-ins as with the dummies, to 1e-10 V. CI: every figure of every code at every corner, no log holds "Transient op started", no psrr point and no sweep at tt needed gmin stepping, core_mismatch 0.704 mV as before; at fast every stability and psrr point still needs it. The slow sweep at 3.6 V still loses code 14 (crossings, signoff/pending).
+   * - 30
+     - A code change is not the clean step that the datasheet implied: at tt 0 to 15 overshoots by 100.5 mV and settles to 0.1 % in 11.2 us.
+     - serious
+     - A code-change bench steps the code pins 0 to 15, 15 to 0 and 7 to 8 on the settled whole circuit with the specified load, and the project row code_change holds the settling to 20 us. The datasheet gives each step's settling and excursion.
+     - tests/code_change.test (excursion and settling with known answers, both orders, garbled and missing input): passes. code_change: 11.39, 14.04 and 9.03 us at tt, slow and fast, met; largest excursion 106.7 mV (fast, 27 C).
+   * - 31
+     - A supply-rejection change in kat_core's mirror would redraw its 81 bipolars, since ngspice draws mismatch in netlist order, while core_mismatch holds only a few percent of margin over 100 samples.
+     - serious
+     - The supply-rejection attempts went into kat_amp only. kat_core's devices and order are unchanged. The simulated copy's first fix, which dropped the dummies, did move the draws (1.24 mV over 18 samples, design failures), so the stand-ins keep each dummy's draw.
+     - core_mismatch: 0.704 mV at tt over 30 samples, as in the run of 988a59a; vout27 rows 0.953 to 1.043 V. The 100-sample record was not rerun, because kat_core did not change.
+   * - 32
+     - A code-change bench at 27, -40 and 125 C only at tt, slow and fast would miss the slow corner at 125 C, where R3 x CF is longest.
+     - serious
+     - The bench runs at -40, 27 and 125 C at every corner, as the start-up row does.
+     - code_change at nine corner and temperature points: the worst is slow at 27 C, 14.04 us, where the excursion carried by the core current is largest; at slow and 125 C it reads 11.82 us.

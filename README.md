@@ -43,7 +43,7 @@ The datasheet (doc/datasheet.md) is written for a chip team that integrates kats
 
 ## Results
 
-kat_core, kat_amp and kat_ladder are drawn in Magic Tcl (layout/), and each is clean in the kit's KLayout DRC deck and matches its schematic in netgen LVS under its own signoff configuration. Every whole-circuit bench simulates these three blocks from their extracted layouts (capacitance only) and the start-up circuit, buffer, level shifters and decoder from their schematics. The figures below are from the clean-clone run of `.ci/run` (`make test`) on commit 988a59a, with an empty HOME on 8 cores, which took 42 min 54 s and 320 min of CPU (user plus sys) and ended in SIGNOFF PASS for katslope (57 of 57 rows, 3 of 3 planted faults caught) and for the three block configurations. signoff's own table says "on the schematic" for every whole-circuit row, because four blocks have no layout; "extracted" below means kat_core, kat_amp and kat_ladder extracted and the rest schematic. No log of a judged whole-circuit run in it holds "Transient op started".
+kat_core, kat_amp and kat_ladder are drawn in Magic Tcl (layout/), and each is clean in the kit's KLayout DRC deck and matches its schematic in netgen LVS under its own signoff configuration. Every whole-circuit bench simulates these three blocks from their extracted layouts (capacitance only) and the start-up circuit, buffer, level shifters and decoder from their schematics. The figures below are from the clean-clone run of `.ci/run` (`make test`) on commit 710e721, with an empty HOME on 8 cores, which took 35 min 39 s and 269 min of CPU (user plus sys) and ended in SIGNOFF PASS for katslope (58 of 58 rows, 3 of 3 planted faults caught) and for the three block configurations. signoff's own table says "on the schematic" for every whole-circuit row, because four blocks have no layout; "extracted" below means kat_core, kat_amp and kat_ladder extracted and the rest schematic. No log of a judged whole-circuit run in it holds "Transient op started".
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -57,19 +57,21 @@ kat_core, kat_amp and kat_ladder are drawn in Magic Tcl (layout/), and each is c
 | phase margin, buffer loop, 10 pF and 50 kOhm, every code (stability) | 50 deg | 104.1 | 111.8 | 97.1 | extracted |
 | start-up settling after a 10 us ramp, worst of -40/27/125 C (startup) | 20 us | 10.7 | 12.2 | 8.4 | extracted |
 | output noise, code 15, 1 Hz to 1 MHz (noise) | 250 uVrms at slow | | 166.0 | | extracted |
-| PSRR at 1 kHz, worst code (psrr) | 45 dB, stretch | no value (code 13) | 35.6 | 35.0 | extracted, missed |
+| PSRR at 1 kHz, worst code (psrr) | 45 dB, stretch | 35.4 | 35.6 | 35.0 | extracted, missed |
 | model against transistors, codes 7 and 8, -40 to 125 C (model) | 2 mV | 0.189 | 0.208 | 0.198 | model against extracted |
 | decoder bench, reset test and the 16 codes through the model (logic) | 0 | 0 and 0 | | | RTL, gates and model |
 | decoder flow: violations, slack (flow) | 0, 0 ns | 0, 0.162 ns | | | routed decoder |
 
-At tt the psrr bench lost code 13: its operating point failed Newton, gmin and source stepping (doc/design_failures.md, "PSRR operating point at tt, code 13"). The row is a stretch row and gates nothing, and it stands in signoff/pending. doc/psrr_paths.md breaks the rejection into its paths: the core mirror's sets it.
+The psrr row is a stretch row, missed at every corner and always at code 15. It gates nothing and stands in signoff/pending. doc/psrr_paths.md breaks the rejection into its paths: the core mirror's sets it, because kat_amp's NMOS output stage holds VG from VSS. Three amplifiers whose output follows VDDA were tried and reached 52.1 dB in small signal, but none started the core with the present kat_startup (doc/design_failures.md, "Supply-referred amplifier and the start-up"). Every code now has an operating point at every corner (doc/design_failures.md, "Operating points that only gmin stepping reached"). The bench also writes the rejection from 10 Hz to 10 MHz (doc/psrr_vs_frequency.png, drawn by `make psrr-plot` from the CI run above):
+
+![Supply rejection against frequency, codes 0 and 15, each corner](doc/psrr_vs_frequency.png)
 
 The project's own rows, from the same run:
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | line deviation, worst of all 16 codes (line_deviation_all) | 4 mV | 1.322 | 1.311 | 1.473 | extracted |
-| largest second difference of VOUT, every code (sweep_kink) | 0.5 mV | 0.096 | 0.171 | 0.179 | extracted |
+| largest second difference of VOUT, every code (sweep_kink) | 0.5 mV | 0.096 | 0.093 | 0.179 | extracted |
 | buffer loop at codes 0 and 15, open and 25 kOhm, 0 and 20 pF (phase_margin_buffer_loads) | 50 deg | 83.6 | 92.4 | 74.8 | extracted |
 | buffer supply current above idle, from 200 ns into a 1 Ohm short to VSS or VDDA, open and 25 kOhm with 20 pF (short_supply) | 1000 uA | 495 | 518 | 461 | extracted |
 | buffer output current over the same windows (short_current) | 1000 uA | 521 | 542 | 489 | extracted |
@@ -81,6 +83,7 @@ The project's own rows, from the same run:
 | buffer gain error over 0.75 to 1.32 V at 3.0 V (buffer) | 0.1 % | | 0.0015 | 0.0032 | extracted |
 | buffer output resistance, 20 to 40 uA of load, worst of -40 to 125 C (buffer_out) | 10 Ohm | 3.59 | 2.82 | 5.46 | schematic |
 | level-shifter wake state and delay (lvlshift) | wake 1, 10 ns | 1, 2.66 | 1, 2.85 | 1, 2.73 | schematic |
+| settling to 0.1 % after a code step, 0 to 15, 15 to 0 and 7 to 8, worst of -40/27/125 C (code_change) | 20 us | 11.4 | 14.0 | 9.0 | extracted |
 | resistor models keep TC and noise (resistors) | see signoff/katslope.toml | met | | | unit resistors |
 
 The buffer drives its specified load of 10 pF and 50 kOhm and stays stable from an open load to 25 kOhm with 0 to 20 pF. Its output current is limited near 24 IB (461 to 542 uA in the run above) into a short to VSS, and its fixed sink of 1.5 IB limits the other direction. The short bench runs at code 0, where IB is largest.
@@ -105,7 +108,7 @@ For the whole circuit, make writes two copies of signoff's extraction: kat_core 
 
 Budget notes. The amplifier draws about 39 uA against its 15 uA share, and the buffer, with its fixed sink of 1.5 IB, about 14 uA more than the 27 uA it drew before (the whole circuit went from 115.3 to 129.5 uA against the 160 uA limit). The three drawn blocks take 96,048 um2, over the 0.04 mm2 target for the core, amplifier and ladder, mostly in the rsil ladder (62,346 um2).
 
-CI time. The run above took 42 min 54 s of wall time and 320 min of CPU (user plus sys of `.ci/run`, with signoff's runs sharing the 8 cores), against the 30 minute aim and a CPU target of 180 min; the katslope configuration took 2,422 s of it for its rows and 73 s for its three faults. The model, logic and buffer_out benches are new in this run. They ran beside the others between 15:11 and 15:20 of the run's 14:50 to 15:33, for 315, 212 and 217 s of wall time (model at tt, slow and fast), 146 s (logic, with its block runs and the 16 codes through the model) and 58 to 91 s (buffer_out), and the buffer fault reran buffer_out alone. Run alone at tt, the model bench took 4.3 min of CPU and the logic bench 1.7 min, so the three benches at every corner take about 18 min of CPU, or about 2.3 min of the 8 cores. The whole run took 5 min 39 s less wall time than the clean-clone run of commit 7badd8d without them, so they added no wall time that the run shows. Three recorded attempts (doc/design_failures.md, "CPU of CI") did not bring the CPU to 180 min. What holds it is the number of whole-circuit operating points: at tt and fast no AC operating point converges by direct Newton from its nodesets, so each of the 80 AC analyses of the stability bench at those corners (four a code and eight more over the buffer's loads at codes 0 and 15) pays for its own gmin stepping, and the 31 op runs and 60 startup_state runs each integrate the whole circuit with the extracted ladder. Every two-pass bench runs its own power-up.
+CI time. The run above took 35 min 39 s of wall time and 269 min of CPU (user plus sys of `.ci/run`, with signoff's runs sharing the 8 cores), against the 30 minute aim, the 60 minute limit of this work and a CPU target of 180 min; the katslope configuration took 2,024 s for its rows and 50 s for its three faults. The clean-clone run of commit 988a59a took 42 min 54 s and 320 min with the same rows but code_change. Most of the saving comes from operating points that now converge by direct Newton: in the run above, no psrr point and no sweep at tt needed gmin stepping, and the stability bench needed it only for the 8 load-grid points of codes 0 and 15 at tt and at slow. At fast every stability and psrr point still goes through gmin stepping, and at slow every sweep's second point does (doc/design_failures.md, "Operating points that only gmin stepping reached" and "Second point of a temperature sweep at slow, 3.6 V"). The code_change bench, new in this run, took 4.3 to 4.4 min of CPU a corner for its three temperatures when run alone with two cores on commit f2ffd36. The 31 op runs and 60 startup_state runs, each a transient of the whole circuit with the extracted ladder, now hold most of the CPU.
 
 ## Using the repository
 
@@ -126,7 +129,7 @@ The leaf cells are xschem schematics in xschem/ (kat_ladder.sch is typed out by 
 | `make layout-pictures`, `make symbol-picture` | the pictures of each drawn layout and of the top-level symbol (the symbol's needs ImageMagick) |
 | `make rules` | measures latch-up rule LU.b and the wide-line spacing rules on every build/layout/*.gds with layout/rules.py, in the top cell named after the file |
 
-`make test` is the test command. A whole run took 42 min 54 s on 8 cores in the run above, and .ci/run installs what the build needs from Debian (tcl, tcllib, gnuplot-nox), checks for the tools of the machine image (ngspice, OpenVAF, xschem, Magic, netgen, Yosys, Icarus, OpenROAD, KLayout, signoff) and calls it. The rule script's tests need the klayout module of /opt/eda/bin/python3, which the machine image provides.
+`make test` is the test command. A whole run took 35 min 39 s on 8 cores in the run above, and .ci/run installs what the build needs from Debian (tcl, tcllib, gnuplot-nox), checks for the tools of the machine image (ngspice, OpenVAF, xschem, Magic, netgen, Yosys, Icarus, OpenROAD, KLayout, signoff) and calls it. The rule script's tests need the klayout module of /opt/eda/bin/python3, which the machine image provides.
 
 ## Sign-off
 
