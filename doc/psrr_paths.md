@@ -70,7 +70,7 @@ Each change was made on a copy of the cells netlist of the runs above, and `tcls
 
 We propose halving kat_amp's CC (removing CC2). It gives 4.8 dB at tt and slow, code 15 (40.2 and 40.4 dB), and keeps the core loop above 70 deg at the points run. None of the changes reached the 45 dB stretch row, and the closest (44.4 dB) leaves 53.4 deg on the core loop at tt, code 0. We expect that more needs VG to follow VDDA at 1 kHz, which the amplifier's NMOS output stage does not do, so a change of its topology rather than of a size.
 
-That change was tried next. An amplifier whose output is referred to VDDA (a folded-cascode first stage with a PMOS load and a PMOS second stage) gave 52.1 dB at tt, code 15, from a copy of benches/psrr.sp on the cells netlist of `signoff sim signoff/katslope.toml psrr --corner tt --samples 0` on commit 76a4508, with that amplifier as a schematic and the other drawn blocks extracted. The breakdown was not rerun on it, because none of its three output stages started the core reliably with the present start-up circuit (Design failures, "Supply-referred amplifier and the start-up"), and kat_amp was left as it is.
+That change was tried next. An amplifier whose output is referred to VDDA (a folded-cascode first stage with a PMOS load and a PMOS second stage) gave 52.1 dB at tt, code 15, from a copy of benches/psrr.sp on the cells netlist of `signoff sim signoff/katslope.toml psrr --corner tt --samples 0` on commit 76a4508, with that amplifier as a schematic and the other drawn blocks extracted. The breakdown was not rerun on it, because none of its three output stages started the core reliably with the present start-up circuit (Design failures, "Supply-referred amplifier and the start-up"), and kat_amp was left as it is. The circuit is therefore the one of the breakdown above. `make psrr-paths` on commit 710e721, where kat_core's dummy bipolars are stand-ins and the nodesets cover the decoder's standard cells, printed -40.1 dB in total at code 0 and -35.4 dB at code 15, with the core mirror path at -37.6 and -32.6 dB, as in the table, so the mirror legs still set the rejection. The slow columns were not rerun.
 
 ## Not run
 
