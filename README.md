@@ -102,7 +102,7 @@ The typical sweep of every code (doc/vout_vs_temperature.png, drawn by scripts/p
 
 ![VOUT against temperature, codes 0 to 15, typical, core, amplifier and ladder extracted](doc/vout_vs_temperature.png)
 
-The sweep, stability, psrr and noise benches run in two passes (benches/twopass.tcl). Each runs its own power-up transient of the whole circuit at the corner through the codes, in its own run folder, and the settled node voltages become the nodesets from which each code's operating point is solved, with ngspice's transient fallback switched off. No bench reads a file that another bench wrote. Each code is swept in 5 C steps from the corner temperature up to 125 C and down to -40 C, in one leg at a corner that sits at an end of the range. doc/design_failures.md says why. The crossings of the locked corners are in doc/crossings.md (run on the schematics, commit 6724fb0).
+The sweep, stability, psrr and noise benches run in two passes (benches/twopass.tcl). Each runs its own power-up transient of the whole circuit at the corner through the codes, in its own run folder, and the settled node voltages become the nodesets from which each code's operating point is solved, with ngspice's transient fallback switched off. No bench reads a file that another bench wrote. Each code is swept in 5 C steps from the corner temperature up to 125 C and down to -40 C, in one leg at a corner that sits at an end of the range. doc/design_failures.md says why. The crossings of the locked corners are in doc/crossings.md (run on commit 710e721 with the three drawn blocks extracted; the slow corner at 3.6 V loses code 14 of its sweep).
 
 For the whole circuit, make writes two copies of signoff's extraction: kat_core with selft=0 on its npn13G2 units, as in its schematic (scripts/no_selfheat.tcl), and stand-ins for the dummy npn13G2 units that have every terminal on VSS (scripts/dummy_bipolars.tcl), and kat_ladder with its coupling capacitors moved to ground (scripts/ground_coupling.tcl). doc/port_notes.md says why. The nodesets of the two-pass benches cover the inner nets of the decoder's standard cells as well, and with both changes every AC operating point at tt converges by direct Newton (doc/design_failures.md, "Operating points that only gmin stepping reached").
 
